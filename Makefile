@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of the Popsca channel
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
+
+.PHONY: all rtl tb pytest signoff test conversion sizing plots clean
+
+all: rtl
+
+# ---------------------------------------------------------------- logic
+rtl: build/rtl/popsca_ctrl.vvp
+
+build/rtl/popsca_ctrl.vvp: $(RTL) rtl/build.sh
+	sh rtl/build.sh
+
+tb:
+	bash tb/run_tb.sh
+
+# ---------------------------------------------------------------- tests
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: rtl tb pytest signoff
+
+# ---------------------------------------------------------------- design runs
+conversion: rtl
+	signoff sim signoff/popsca.toml channel_mid_trim --corner tt
+
+sizing:
+	$(PYTHON) model/enc_sizing.py
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

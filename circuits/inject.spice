@@ -1,0 +1,68 @@
+* ----------------------------------------------------------------------------
+* inject.spice  gated IREF charge into Cx for the test step
+* ----------------------------------------------------------------------------
+.subckt inject VDD VSS TP VCAL INJ TPRST IB
+
+* ---------------------------------------------------------------- control
+* inverted controls for the switches
+XINVI  INJB   INJ    VDD VSS sg13g2_inv_1
+XINVR  TPRSTB TPRST  VDD VSS sg13g2_inv_1
+
+* ---------------------------------------------------------------- current
+* The charge is I*t*Ctest/(Cx+Ctest+Cw), so I is set to 0.45 uA from the
+* 5 uA reference: 1/5 in the NMOS mirror, then 22/49 in the PMOS mirror.
+* The 2 % above 0.44 uA makes up for the wire and switch load on TP.
+* reference diode, five 1 um fingers
+XMND   IBL    IBL    VSS VSS sg13_lv_nmos w=5u  l=2u ng=5  as=1.0p  ad=1.0p  ps=12u  pd=12u
+* stacked diode sets the cascode gate one Vgs above
+XMNDC  IB     IB     IBL VSS sg13_lv_nmos w=5u  l=2u ng=5  as=1.0p  ad=1.0p  ps=12u  pd=12u
+* one finger, 1 uA
+XMNM   NC     IBL    VSS VSS sg13_lv_nmos w=1u  l=2u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode holds the mirror drain at the diode level; 18 % error without it
+XMNC   PD     IB     NC  VSS sg13_lv_nmos w=1u  l=2u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS diode, 49 fingers; L 4 um for matching
+XMPD   PD     PD     VDD VDD sg13_lv_pmos w=49u l=4u ng=49 as=9.8p  ad=9.8p  ps=118u pd=118u
+* 22 fingers, 0.45 uA
+XMPO   SRC    PD     VDD VDD sg13_lv_pmos w=22u l=4u ng=22 as=4.4p  ad=4.4p  ps=53u  pd=53u
+
+* ---------------------------------------------------------------- steering
+* The mirror runs all the time and is steered, so the pulse starts at full
+* current and the source node does not slew when INJ rises.
+* minimum switch to TP, for little charge injection
+XMSP   TP     INJB   SRC VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dump switch into VCAL while INJ is low, so SRC stays near the plate level
+XMSD   VCAL   INJ    SRC VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------- Cx
+* ten Ctest cells of two 50 fF units each, the unit of Cf and Ctest
+XCX1   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX2   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX3   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX4   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX5   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX6   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX7   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX8   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX9   TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX10  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX11  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX12  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX13  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX14  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX15  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX16  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX17  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX18  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX19  TP     VSS    cap_cmim w=5.72u l=5.72u
+XCX20  TP     VSS    cap_cmim w=5.72u l=5.72u
+
+* ---------------------------------------------------------------- plate reset
+* transmission gate to VCAL, both halves 1 um for a few kOhm
+XMRN   TP     TPRST  VCAL VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP   TP     TPRSTB VCAL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- wire loads
+cw_tp   TP     VSS    20f
+cw_src  SRC    VSS    5f
+cw_pd   PD     VSS    5f
+.ends inject

@@ -1,0 +1,91 @@
+// ----------------------------------------------------------------------------
+// reset_test.sv  unknown-output check of the sequencer around reset
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module reset_test;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       comp = 1'bx;
+    logic       cal_en = 1'bx;
+    logic [4:0] trim_set = 5'bx;
+    logic [20:0] outputs;
+
+    popsca_ctrl dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .comp     (comp),
+        .cal_en   (cal_en),
+        .trim_set (trim_set),
+        .csa_rst  (outputs[20]),
+        .pdh_rst  (outputs[19]),
+        .pdh_hold (outputs[18]),
+        .ramp_arm (outputs[17]),
+        .ramp_run (outputs[16]),
+        .inj      (outputs[15]),
+        .tp_rst   (outputs[14]),
+        .trim     (outputs[13:9]),
+        .code     (outputs[8:1]),
+        .valid    (outputs[0])
+    );
+
+    always #5 clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Sampling
+    // ------------------------------------------------------------------------
+    logic [20:0] unknown = '0;
+    int          samples = 0;
+    int          seed = 7;
+
+    task automatic sample();
+        for (int bit_index = 0; bit_index < 21; bit_index++)
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+                unknown[bit_index] = 1'b1;
+        samples++;
+    endtask
+
+    task automatic randomise_inputs();
+        comp     = 1'($urandom(seed));
+        cal_en   = 1'($urandom(seed));
+        trim_set = 5'($urandom(seed));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    initial begin
+        // Reset asserted while the other inputs are still unknown
+        #2 rst_n = 1'b0;
+        #1 randomise_inputs();
+        #0.1 sample();
+
+        repeat (5) begin
+            @(negedge clk);
+            randomise_inputs();
+            #1 sample();
+        end
+
+        // Release between edges, then run through settle and conversions
+        #1.3 rst_n = 1'b1;
+        repeat (4000) begin
+            @(negedge clk);
+            sample();
+            if ($urandom(seed) % 50 == 0) comp = ~comp;
+        end
+
+        // Second reset in the middle of activity
+        #2.1 rst_n = 1'b0;
+        #0.1 sample();
+        repeat (3) @(negedge clk) sample();
+        #1.3 rst_n = 1'b1;
+        repeat (100) @(negedge clk) sample();
+
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $display("outputs_checked = %0d", $bits(outputs));
+        $display("samples = %0d", samples);
+        $finish(0);
+    end
+
+endmodule
