@@ -31,7 +31,7 @@ test: rtl tb pytest signoff
 
 # ---------------------------------------------------------------- design runs
 conversion: rtl
-	signoff sim signoff/popsca.toml channel_mid_trim --corner tt
+	signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0
 
 sizing:
 	$(PYTHON) model/enc_sizing.py

@@ -43,10 +43,10 @@ XMPW   NW   NW   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3.4p   
 XMIN   FOLD IN   VDD  VDD  sg13_lv_pmos w=640u l=0.5u ng=64 as=125p   ad=122p   ps=44.9u  pd=24.3u
 
 * ---------------------------------------------------------------- fold and cascode
-* 343 uA sink, Vov near 0.2 V to keep its gm low. The width is 50 and not 69
-* times the reference because of the narrow-width effect of the 1 um diode.
-* L 2 um and 100 um cut its flicker noise, the second ENC term at 1 um.
-XMNS   FOLD SG   VSS  VSS  sg13_lv_nmos w=100u l=2u   ng=10 as=20.4p  ad=20.4p  ps=44.1u  pd=44.1u
+* About 350 uA sink, Vov near 0.2 V to keep its gm low. L 2 um cuts its
+* flicker noise, which was the second ENC term at L 1 um. W 78 um is set from
+* simulation, because the 1u/1u diode does not scale by W/L.
+XMNS   FOLD SG   VSS  VSS  sg13_lv_nmos w=78u  l=2u   ng=6  as=15.9p  ad=15.9p  ps=32.6u  pd=32.6u
 
 * ---------------------------------------------------------------- sink gate filter
 * The sink mirrors its 5 uA diode by about 70, so the noise of the bias line

@@ -33,14 +33,15 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
        waits 3000 cycles after release.
      - startup bench from 0 V at every corner; run without the switch in
        the failure log
-     - see 2
+     - met at tt, open at the extremes
    * - R2
      - At slow_cold the Mf gate would have to sit below ground.
      - fatal
-     - Input device in moderate inversion, Mf and its replica in a well tied
-       to IN, Vov near 0.1 V. The gate budget is in the CSA netlist.
+     - Input device in moderate inversion, Vov near 0.1 V. The Mf well sits
+       on a diode that tracks IN within 21 mV, because a well on IN fed
+       charge back into IN. The gate budget is in the CSA netlist.
      - csa_loop prints the Mf operating point at each corner
-     - see 2
+     - open: Rf spreads 11 to 55 MOhm
    * - R3
      - A voltage step through Ctest tracks Cf, so calibration moves a true
        4 fC to code 118 or 140 at the MIM corners.
@@ -48,14 +49,14 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - Gated IREF current into Cx ratioed to Ctest, independent of the MIM
        corner. Every bench charge is a detector current pulse.
      - inject bench, own row inject_charge (4 fC within 2 %)
-     - see 2
+     - met
    * - R4
      - Cd of the shaper loads the unbuffered CSA output, 4 fC holds 190 to
        215 mV and the peak moves late.
      - fatal
      - Source follower between OUT and Cd. The loaded chain sets Rf2/Rs.
      - peaking bench prints the CSA step against Q/Cf and the hold mV/fC
-     - see 2
+     - met
    * - R5
      - At L = 2 um the input device gives 130 to 175 e of channel thermal
        noise, not 100 e.
@@ -63,7 +64,7 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - Budget 150 e at L = 2 um, sweep L down at equal gate capacitance to
        reach the stretch row.
      - enc bench at every corner; capacitive-matching script
-     - see 2
+     - open
    * - R6
      - The trim window was inverted.
      - serious
@@ -76,7 +77,7 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - CAL_EN and TRIM_SET[4:0]. With CAL_EN low the trim is TRIM_SET and
        INJ never rises.
      - controller testbench case; channel_mid_trim prints its trim
-     - see 2
+     - met
    * - R8
      - 3 us of settling after a calibration trial is shorter than tau_f.
      - serious
@@ -89,13 +90,13 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - Ramp back to VTHR at the start of reset, PDO tied to SHO 20 cycles
        later, level trigger, watchdog.
      - controller testbench with COMP held high across re-arm
-     - see 2
+     - met
    * - R10
      - Peaking reaches 630 to 645 ns at slow_cold.
      - serious
      - Rs*Cd near 470 ns, shaper OTA GBW at least 60 MHz.
      - peaking bench at slow_cold and fast_hot
-     - see 2
+     - met
    * - R11
      - The ngspice power figure cannot include the co-simulated logic.
      - minor
@@ -108,13 +109,13 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - minor
      - Series stack of devices within range.
      - csa netlist
-     - see 2
+     - met
    * - R13
      - 32 trim codes as separate runs cost 90 core-minutes.
      - minor
      - One ngspice run for the trim sweep.
      - ramp bench sweeps its trims in one run
-     - see 2
+     - met
    * - C1
      - An idle armed channel is ended by the watchdog, or PDO drifts up to
        a false trigger through the charger's off current.
@@ -123,7 +124,7 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
        tied to SHO while armed and is released on the trigger.
      - controller testbench with 1 ms of idle; long idle at fast_hot on
        transistors not run
-     - see 2
+     - fixed in logic
    * - C2
      - Mf saturates on large signals at slow_cold, 1.3 to 2 LSB of INL.
      - serious
@@ -148,7 +149,16 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - ENC script test: 1 nA adds 76 e in quadrature at 500 ns
      - fixed
 
-2 Status of the first cut
--------------------------
+2 Open findings
+---------------
 
-STATUS_TABLE
+R1 is met at tt only. The startup bench starts from its own operating point
+at full supply, and at slow_cold and fast_hot the CSA output is still moving
+after 60 us. At slow_cold Mf runs near saturation after the reset is
+released (R2), and at fast_hot the sink-gate filter and the VGF capacitor
+settle slowly. R2 and R5 share one cause: the replica in the bias block does
+not hold Rf over corners (11 MOhm at fast_hot, 55 MOhm at slow_cold), so the
+feedback noise dominates the ENC at fast_hot and Mf has little margin at
+slow_cold. A triode replica servo was tried and rang too slowly to settle
+within the start-up time. C2 has the same root and a servo leakage sink is
+the planned fix.

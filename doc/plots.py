@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Writes doc/conversion_tt.png from the channel_mid_trim run at tt.
 
-Run `make conversion` first. The figure is a generated file, committed with
-this generator.
+Run `make conversion` first, or give the record of another channel_mid_trim
+run as the argument. The figure is a generated file, committed with this
+generator.
 """
 
 import os
@@ -22,12 +23,13 @@ RUN = os.path.join(ROOT, "build", "signoff", "popsca.sim.channel_mid_trim", "spe
 
 
 def main():
-    if not os.path.exists(RUN):
-        sys.exit(f"no conversion record at {RUN}; run make conversion first")
-    data = np.loadtxt(RUN)
+    run = sys.argv[1] if len(sys.argv) > 1 else RUN
+    if not os.path.exists(run):
+        sys.exit(f"no conversion record at {run}; run make conversion first")
+    data = np.loadtxt(run)
     time = data[:, 0] * 1e6
     names = ["SHO", "PDO", "ramp", "COMP"]
-    window = (time > 33.5) & (time < 38.5)
+    window = (time > 32.5) & (time < 36.5)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5),
                                          gridspec_kw={"height_ratios": [3, 1]})

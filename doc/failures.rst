@@ -1,0 +1,121 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Popsca design failures
+======================
+
+Each entry is a failure met while the first transistor cut was built. All
+runs are schematic. "Scratch" marks a deck run outside the project's benches.
+
+1 Front end
+-----------
+
+1. **Input device at L = 2 um.** With Cgg near Cd/3 the device was in strong
+   inversion (Vsg 0.78 V at slow_cold), so the Mf gate would have had to sit
+   near -0.2 V. Fixed by L = 0.5 um at the same Cgg (W 640 um), in moderate
+   inversion.
+2. **Replica sink at short L.** Channel-length modulation of the replica sink
+   first set Rf at 383 MOhm at slow_cold, and OUT ran down to 0.2 V. Fixed by
+   long matched NMOS in the bias block and a new replica ratio.
+3. **Mf stack of four devices.** It gave only 20 MOhm at slow_cold. The stack
+   now has eight 0.15u/10u devices.
+4. **Fold and cascode headroom.** The fold node fell too low at slow_cold (sink
+   in triode) and the PMOS cascode had 0.06 V at fast_hot. Fixed by new
+   cascode gate bias sizes.
+5. **CSA step 13 to 23 % short of Q/Cf.** The plain NMOS cascode (intrinsic
+   gain about 22) let the fold node follow OUT by 1/29, so the input device's
+   Cgd acted as 9 fF beside Cf and the open-loop gain stayed near 760. Fixed
+   by a booster on the cascode gate. A further 3 % came from the channel to
+   well capacitance of Mf with its well on IN, fixed by a well diode (NW) at
+   the input device's current density. At fast_hot a 30 uA load branch put
+   the PMOS cascode in triode, fixed by 15 uA and a wider cascode. A
+   compensation capacitor on the booster output made the step overshoot by
+   2 to 5 % and was removed. The peaking bench now reads 0.99 to 1.00.
+6. **Bias outputs moved with the load voltage.** At L = 2 um the 5 uA outputs
+   moved 3 % between 0.35 and 0.75 V on the receiving diode at slow_cold.
+   Fixed by L = 10 um (-1.1 % remains at 0.8 V, slow_cold).
+7. **Start-up without the reset switch.** A scratch run of the startup deck
+   with the switch held open settled in 73 us (tt), 61 us (slow_cold) and
+   85 us (fast_hot), against 50 us. The switch across Cf is what meets the row.
+8. **ENC of 1484 e at tt.** The per-device noise of the enc deck (ngspice
+   noise summary) showed the 5 uA diode of the fold sink and the bias mirrors
+   above it as 95 % of the output noise, because the sink mirrors them by
+   about 70 and its noise current refers to the input through the input
+   device's gm. Fixed by a triode-stack filter of 1.7 kHz on the sink gate,
+   bypassed while RST is high so it settles during reset (339 e). The sink
+   at L = 2 um instead of 1 um cut its flicker noise (317 e). A first try at
+   100u/2u raised the CSA current from 364 to 459 uA at tt, because the
+   1u/1u diode does not scale by W/L, and it is 78u/2u now.
+9. **Start-up figure fooled by a slow drift.** The startup bench first took
+   the last value of its run as the final value. At slow_cold the CSA output
+   fell to 0.35 V after the reset was released and crept back for more than
+   200 us (scratch run of the deck to 200 us), yet it read as settled at
+   41 us. The bench now takes the final values from its operating point at
+   full supply and reads slow_cold and fast_hot as unsettled.
+10. **Rf spread over corners.** The replica sets Rf at 23 MOhm (tt),
+    55 MOhm (slow_cold) and 11 MOhm (fast_hot), because its weak-inversion
+    sink and the offset of VREP against IN (18 to 34 mV) both move with the
+    corner. A triode replica servo (a replica stack at 20 nA against an rppd
+    drop of 40 mV, closed by a small OTA) held Rf at 26 to 62 MOhm but rang
+    with a 25 us period and never settled within the start-up time, so it
+    was not kept.
+
+2 Shaper and injection
+----------------------
+
+1. **Peaking outside the window at fast_hot.** With Rs*Cd at 470 ns the
+   peaking bench gave 360 ns at fast_hot (434 ns at tt, 538 ns at
+   slow_cold), because the rppd and cap_cmim corners move the time constant
+   by -18 to +20 %. Fixed by Cd 7.1 pF and Cf2 raised in proportion: 395, 479
+   and 601 ns.
+2. **Injection mirror 20 % high.** The 1:5 NMOS mirror at L = 2 um read
+   1.18 uA instead of 1 uA, because its drain sat at 0.8 V against 0.33 V on
+   the diode. Fixed by a stacked-diode cascode (raw ngspice operating point,
+   tt).
+3. **Injected charge 5 % low.** The steering switch dumped the current to
+   VSS, so the source node slewed by 0.1 V at every pulse and 3.81 fC reached
+   Ctest in a scratch deck at tt. Fixed by dumping into VCAL. The wire and
+   switch load of TP then left 3.92 fC, made up by a 22/49 mirror (3.97 to
+   3.99 fC at the three corners in the same scratch deck). In the channel
+   the bias output at the stacked diode's level left 3.88 fC at slow_cold,
+   and the mirror is now 22/48 (3.96 to 4.05 fC in the inject bench).
+
+3 Peak detector, comparator and ramp
+------------------------------------
+
+1. **Comparator output stuck at 0.55 V at 0.85 V common mode.** The NMOS
+   pair source sat above the trip point. Fixed by diode loads with
+   turnaround copies, so the output is a rail-to-rail summing node.
+2. **Systematic offset of 9 to 13 mV.** The current copies' drain voltages
+   differed from their diodes'. Fixed by L = 2 um copies and a 1:1.7
+   pull-down ratio. The PDH has the same front end, and its hold error fell
+   from 7 to 3 mV.
+3. **PDH droop of 2.6 mV in 4 us.** The PMOS pair well sat on its tail node,
+   which follows SHO down after the peak and coupled 26 fF onto PDO. Fixed by
+   tying the well to VDD, in the comparator too.
+4. **Charger leakage at fast_hot.** The charger gate stopped 0.1 V below VDD
+   because the pull-up copies went into triode. Fixed by 2x copies and a
+   charger at half the diode size with L = 2 um.
+5. **Ramp slope -32 % and +36 % at the corners.** A narrow single-finger
+   L = 2 um sink copied IB with a corner-dependent error. Fixed by L = 4 um
+   and a reference of 2 um fingers.
+
+4 Controller and co-simulation
+------------------------------
+
+1. **Clock counted twice.** An adc_bridge with a band from 0.4 to 0.6 VDD
+   made every clock edge pass through X, and Icarus counted 0-X and X-1 as
+   two rising edges. Fixed by one threshold at half supply.
+2. **COMP changing on a clock edge.** The code moved by one count between
+   corners in the co-simulation smoke deck. Fixed in that deck by a 5 ns
+   clock offset. In the channel the comparator sets the edge.
+3. **Operating point of the whole channel.** The operating point with the
+   co-simulated controller did not converge. The controller's outputs are
+   not yet at their reset values there, so PDO floats against the ramp and
+   COMP toggles between analog and event iterations. The channel bench
+   starts from 0 V with uic and a 2 us supply ramp.
+4. **Slow channel runs.** With any XSPICE device in the deck ngspice forces
+   trtol to 1, and the channel bench took over 30 CPU minutes for 41 us.
+   The bench sets xtrtol to 7 and reltol to 1e-3 (2.2 times fewer time
+   points in the co-simulation smoke deck).
