@@ -2,6 +2,8 @@
 # Makefile  build, tests and sign-off of the Popsca channel
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+# one more job than cores, so the nine channel runs of the mismatch row go in one wave on 8 cores
+JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
@@ -24,7 +26,7 @@ pytest:
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 test: rtl tb pytest signoff

@@ -17,9 +17,10 @@ xch vdd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
 + c7 c6 c5 c4 c3 c2 c1 c0 valid channel
 
 * ---------------------------------------------------------------- logic inputs
-* 100 MHz clock with 0.5 ns edges, reset released at 2.5 us, TRIM_SET 16
+* 100 MHz clock with 0.5 ns edges, TRIM_SET 16. Reset is released at 12 us,
+* once the Mf replica has settled; released at 2.5 us the CSA stayed stuck.
 vclks clks  0 pulse(0 {vdd} 2.5n 0.5n 0.5n 4.5n 10n)
-vrsts rsts  0 pwl(0 0 2.5u 0 2.5005u {vdd})
+vrsts rsts  0 pwl(0 0 12u 0 12.0005u {vdd})
 vlo   lo    0 0
 vhi   hi    0 {vdd}
 xbclk clk   clks vddb 0 sg13g2_buf_1
@@ -33,7 +34,7 @@ xbts0 ts0   lo   vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- charge
 * 4 fC triangle with 2 ns rise, after the 3000-cycle settle
-isig  0   in  pwl(0 0 33u 0 33.002u 2u 33.004u 0)
+isig  0   in  pwl(0 0 43u 0 43.002u 2u 43.004u 0)
 
 .control
 * The co-simulated controller makes ngspice force trtol to 1, which doubles
@@ -41,18 +42,18 @@ isig  0   in  pwl(0 0 33u 0 33.002u 2u 33.004u 0)
 option reltol=1e-3
 set xtrtol=7
 save v(vdd) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd)
-+ v(xch.sho) v(xch.pdo) v(xch.ramp) v(xch.comp)
++ v(xch.out) v(xch.sho) v(xch.pdo) v(xch.ramp) v(xch.comp)
 + v(xch.t4) v(xch.t3) v(xch.t2) v(xch.t1) v(xch.t0)
-tran 2n 37u uic
-meas tran iavg avg i(vdd) from=28u to=37u
+tran 2n 47u uic
+meas tran iavg avg i(vdd) from=38u to=47u
 meas tran tvalid when v(valid)=0.6 rise=1
-meas tran vsupply find v(vdd) at=36u
+meas tran vsupply find v(vdd) at=46u
 let power = -iavg*vsupply*1e3
 let code = 0
 let trim = 0
 let weight = 128
 foreach bit c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran level find v($bit) at=36.9u
+  meas tran level find v($bit) at=46.9u
   if level gt 0.6
     let code = code + weight
   end
@@ -60,7 +61,7 @@ foreach bit c7 c6 c5 c4 c3 c2 c1 c0
 end
 let weight = 16
 foreach bit xch.t4 xch.t3 xch.t2 xch.t1 xch.t0
-  meas tran level find v($bit) at=36.9u
+  meas tran level find v($bit) at=46.9u
   if level gt 0.6
     let trim = trim + weight
   end

@@ -115,7 +115,15 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    not yet at their reset values there, so PDO floats against the ramp and
    COMP toggles between analog and event iterations. The channel bench
    starts from 0 V with uic and a 2 us supply ramp.
-4. **Slow channel runs.** With any XSPICE device in the deck ngspice forces
+4. **CSA stuck after an early reset release.** With a 2 us supply ramp and
+   RST_N released at 2.5 us, the whole-channel run never answered the 4 fC
+   pulse. A scratch run of the analog blocks with the same timing left OUT at
+   1.2 V and IN at 0.71 V, because the replica and the sink-gate filter had
+   not settled when the reset switch opened, and only the 1 nA leakage can
+   then move IN. Released at 12 us the same run gave a 39.3 mV step. The
+   channel bench holds RST_N low until 12 us, and RST_N must stay low for
+   10 us after the supply is up.
+5. **Slow channel runs.** With any XSPICE device in the deck ngspice forces
    trtol to 1, and the channel bench took over 30 CPU minutes for 41 us.
    The bench sets xtrtol to 7 and reltol to 1e-3 (2.2 times fewer time
    points in the co-simulation smoke deck).

@@ -29,7 +29,7 @@ def main():
     data = np.loadtxt(run)
     time = data[:, 0] * 1e6
     names = ["SHO", "PDO", "ramp", "COMP"]
-    window = (time > 32.5) & (time < 36.5)
+    window = (time > 42.5) & (time < 46.5)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5),
                                          gridspec_kw={"height_ratios": [3, 1]})

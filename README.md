@@ -17,9 +17,39 @@ The input PMOS is sized by capacitive matching against the 5.1 pF of detector, w
 
 ## 2 Results
 
-The table below gives each figure with the run that made it. Every figure is from the schematic with estimated wire loads (no layout exists yet) and from `signoff run signoff/popsca.toml` in CI unless the run column says otherwise.
+Every figure is from the schematic with estimated wire loads, because no layout exists yet. The figures of the first table come from `signoff run signoff/popsca.toml` in CI.
 
-RESULTS_TABLE
+The rows below are the specification's limits and the project's own injection row.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| code_4fc_mid_trim (4 fC, trim 16) | 108 to 148 | CODE_TT | | | CODE_STATUS |
+| code_4fc_mid_trim_mismatch (8 samples) | 108 to 148 | CODE_MM | | | MM_STATUS |
+| power (transistors only) | at most 1.3 mW | POWER_TT | | | POWER_STATUS |
+| enc | at most 300 e | 317 | 247 | 435 | pending |
+| enc_stretch | at most 180 e at tt | 317 | | | stretch, missed |
+| peaking_time | 375 to 625 ns | 486 | 612 | 402 | met |
+| csa_phase_margin | at least 55 deg | 75.9 | 70.1 | 74.6 | met |
+| shaper_phase_margin | at least 55 deg | 73.9 | 87.6 | 67.7 | met |
+| pdh_phase_margin | at least 45 deg | 59.5 | 64.5 | 56.0 | met |
+| startup | at most 50 us | 28.6 | not settled | not settled | pending |
+| inject_charge (own row) | 3.92 to 4.08 fC | 4.02 | 3.96 | 4.05 | met |
+| reset_unknown_outputs | 0 | 0 | | | met |
+| code_4fc_trimmed, model_agreement, cal_error, inl, logic and flow rows | | | | | pending, not built |
+
+Design figures that hold no row of their own are listed next. They come from `signoff sim` runs of the named bench at tt, on the same netlists.
+
+| figure | value | run |
+|---|---|---|
+| CSA step against Q/Cf | 0.995 | peaking |
+| hold amplitude | 63.9 mV/fC | peaking |
+| Rf (Mf at 1 nA) | 23 / 55 / 11 MOhm at tt / slow_cold / fast_hot | csa_loop |
+| ramp slope at trim 16 | 0.221 V/us | ramp |
+| comparator delay at 0.6 V | 13.8 ns | comparator |
+| ENC of the input device alone, from its operating point | 210 e | `make sizing` |
+| controller testbench | 269 passed, 0 failed | `bash tb/run_tb.sh` |
+
+The CI run on an 8-core machine took CI_TIME, most of it in the nine whole-channel runs of the code rows (about 30 CPU minutes each, the co-simulated clock dominating). This is above the 30 minutes that CI aims at.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -36,6 +66,8 @@ The tests (controller testbench, reset test, measurement tests, then `signoff ru
     make test
 
 CI runs `bash .ci/run`, which installs what is missing and runs `make test`. CI's wall time on an 8-core machine is given in section 2.
+
+RST_N must stay low for at least 10 us after the supply is up, so that the Mf replica and the CSA reach their working point before the reset switch opens. The channel bench releases it at 12 us.
 
 ## 4 Documents
 
