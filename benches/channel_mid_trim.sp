@@ -1,4 +1,7 @@
 * channel_mid_trim: 4 fC conversion of the whole channel at trim 16
+* ----------------------------------------------------------------------------
+* channel_mid_trim.sp  4 fC conversion of the whole channel at trim 16
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/fixture.inc
 
 * ---------------------------------------------------------------- power-up

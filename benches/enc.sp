@@ -1,4 +1,7 @@
 * enc: noise of the CSA and shaper, and their response to a small charge
+* ----------------------------------------------------------------------------
+* enc.sp  noise and small-charge response of CSA and shaper
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc
 

@@ -1,4 +1,7 @@
 * inject: on-chip test charge against a 4 fC detector pulse
+* ----------------------------------------------------------------------------
+* inject.sp  on-chip test charge against a detector pulse
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/frontend.inc

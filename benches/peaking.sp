@@ -1,4 +1,7 @@
 * peaking: 4 fC through CSA, shaper and PDH
+* ----------------------------------------------------------------------------
+* peaking.sp  peaking time, CSA step and hold gain at 4 fC
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/frontend.inc

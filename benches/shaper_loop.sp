@@ -1,4 +1,7 @@
 * shaper_loop: shaper loop gain, armed, with the PDH tied to SHO
+* ----------------------------------------------------------------------------
+* shaper_loop.sp  shaper loop gain with the PDH tied to SHO
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc
 

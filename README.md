@@ -17,41 +17,47 @@ The input PMOS is sized by capacitive matching against the 5.1 pF of detector, w
 
 ## 2 Results
 
-Every figure is from the schematic with estimated wire loads, because no layout exists yet. The figures of the first table come from `signoff run signoff/popsca.toml` in CI.
+Every figure is from the schematic with estimated wire loads, because no layout exists yet. The figures of the first table come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF OPEN.
 
 The rows below are the specification's limits and the project's own injection row.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| code_4fc_mid_trim (4 fC, trim 16) | 108 to 148 | CODE_TT | | | CODE_STATUS |
-| code_4fc_mid_trim_mismatch (8 samples) | 108 to 148 | CODE_MM | | | MM_STATUS |
-| power (transistors only) | at most 1.3 mW | POWER_TT | | | POWER_STATUS |
+| code_4fc_mid_trim (4 fC, trim 16) | 108 to 148 | 134 | | | met |
+| code_4fc_mid_trim_mismatch (8 samples) | 108 to 148 | 127 to 140 | | | met |
+| power (transistors only) | at most 1.3 mW | 0.71 mW | | | met |
 | enc | at most 300 e | 317 | 247 | 435 | pending |
 | enc_stretch | at most 180 e at tt | 317 | | | stretch, missed |
 | peaking_time | 375 to 625 ns | 486 | 612 | 402 | met |
 | csa_phase_margin | at least 55 deg | 75.9 | 70.1 | 74.6 | met |
 | shaper_phase_margin | at least 55 deg | 73.9 | 87.6 | 67.7 | met |
-| pdh_phase_margin | at least 45 deg | 59.5 | 64.5 | 56.0 | met |
+| pdh_phase_margin | at least 45 deg | 59.4 | 64.5 | 56.0 | met |
 | startup | at most 50 us | 28.6 | not settled | not settled | pending |
 | inject_charge (own row) | 3.92 to 4.08 fC | 4.02 | 3.96 | 4.05 | met |
 | reset_unknown_outputs | 0 | 0 | | | met |
 | code_4fc_trimmed, model_agreement, cal_error, inl, logic and flow rows | | | | | pending, not built |
 
-Design figures that hold no row of their own are listed next. They come from `signoff sim` runs of the named bench at tt, on the same netlists.
+Design figures that hold no row of their own are listed next, with the run that made each.
 
-| figure | value | run |
-|---|---|---|
-| CSA step against Q/Cf | 0.995 | peaking |
-| hold amplitude | 63.9 mV/fC | peaking |
-| Rf (Mf at 1 nA) | 23 / 55 / 11 MOhm at tt / slow_cold / fast_hot | csa_loop |
-| ramp slope at trim 16 | 0.221 V/us | ramp |
-| comparator delay at 0.6 V | 13.8 ns | comparator |
-| ENC of the input device alone, from its operating point | 210 e | `make sizing` |
-| controller testbench | 269 passed, 0 failed | `bash tb/run_tb.sh` |
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| CSA step against Q/Cf | 0.996 | 0.992 | 0.992 | peaking, CI |
+| hold amplitude (mV/fC) | 63.6 | 59.1 | 69.4 | peaking, CI |
+| Rf, Mf at 1 nA (MOhm) | 23.1 | 55.3 | 10.9 | csa_loop, CI |
+| ramp slope at trim 16 (V/us) | 0.221 | 0.189 | 0.261 | `signoff sim` of the ramp bench |
+| comparator delay at 0.6 V (ns) | 13.8 | 23.7 | 7.1 | `signoff sim` of the comparator bench |
+| ENC of the input device alone, from its operating point (e) | 210 | | | `make sizing` |
+| controller testbench | 269 passed, 0 failed | | | `bash tb/run_tb.sh`, CI |
 
-The CI run on an 8-core machine took CI_TIME, most of it in the nine whole-channel runs of the code rows (about 30 CPU minutes each, the co-simulated clock dominating). This is above the 30 minutes that CI aims at.
+The ramp, comparator and pdh_hold benches hold no row, so `signoff run` does not run them.
+
+The CI run on an 8-core machine took 1694 s (28 minutes), most of it in the nine whole-channel runs of the code rows (about 25 CPU minutes each, with the co-simulated clock taking most of it). This is just within the 30 minutes that CI aims at.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
+
+The conversion at tt from that run is shown below (SHO, PDO, ramp and COMP). PDO is tied to SHO while the channel is armed and tracks the peak after the trigger. The ramp starts from VSTART 100 cycles later and COMP falls when it passes PDO.
+
+![4 fC conversion at tt](doc/conversion_tt.png)
 
 ## 3 Use
 
