@@ -155,8 +155,8 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
 R1 is met at tt only. The startup bench starts from its own operating point
 at full supply, and at slow_cold and fast_hot the CSA output is still moving
 after 60 us. At slow_cold Mf runs near saturation after the reset is
-released (R2), and at fast_hot the sink-gate filter and the VGF capacitor
-settle slowly. R2 and R5 share one cause: the replica in the bias block does
+released (R2). At fast_hot the cause has not been run down yet; the sink-gate
+filter (96 us) and the VGF capacitor are the suspects. R2 and R5 share one cause: the replica in the bias block does
 not hold Rf over corners (11 MOhm at fast_hot, 55 MOhm at slow_cold), so the
 feedback noise dominates the ENC at fast_hot and Mf has little margin at
 slow_cold. A triode replica servo was tried and rang too slowly to settle

@@ -51,7 +51,7 @@ Design figures that hold no row of their own are listed next, with the run that 
 
 The ramp, comparator and pdh_hold benches hold no row, so `signoff run` does not run them.
 
-The CI run on an 8-core machine took 1694 s (28 minutes), most of it in the nine whole-channel runs of the code rows (about 25 CPU minutes each, with the co-simulated clock taking most of it). This is just within the 30 minutes that CI aims at.
+The CI run on an 8-core machine took 1604 s (27 minutes), most of it in the nine whole-channel runs of the code rows (about 25 CPU minutes each, with the co-simulated clock taking most of it). This is just within the 30 minutes that CI aims at.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
