@@ -7,7 +7,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
-.PHONY: all rtl tb pytest signoff test conversion sizing plots clean
+.PHONY: all rtl tb pytest signoff test conversion sizing noise-budget crossings plots clean
 
 all: rtl
 
@@ -37,6 +37,14 @@ conversion: rtl
 
 sizing:
 	$(PYTHON) model/enc_sizing.py
+
+# A/B runs of the enc bench, one source made noiseless at a time
+noise-budget:
+	$(PYTHON) measure/noise_budget.py --jobs $(JOBS)
+
+# each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
+crossings: rtl
+	$(PYTHON) measure/crossings.py --jobs $(JOBS)
 
 plots:
 	$(PYTHON) doc/plots.py

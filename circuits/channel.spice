@@ -5,8 +5,8 @@
 + TS4 TS3 TS2 TS1 TS0 C7 C6 C5 C4 C3 C2 C1 C0 VALID
 
 * ---------------------------------------------------------------- analog
-xbias VDD VSS IREF VGF IB_CSA IB_SHP IB_PDH IB_RMP IB_CMP IB_INJ bias
-xcsa  VDD VSS IN OUT OUT TP CSA_RST VGF IB_CSA csa
+xbias VDD VSS IREF IB_CSA IB_FOLD IB_MF IB_SHP IB_PDH IB_RMP IB_CMP IB_INJ bias
+xcsa  VDD VSS IN OUT OUT TP CSA_RST IB_CSA IB_FOLD IB_MF csa
 xinj  VDD VSS TP VCAL INJ TPRST IB_INJ inject
 xshp  VDD VSS OUT SHO SHO VBL IB_SHP shaper
 xpdh  VDD VSS SHO PDO PDO PDH_RST PDH_HOLD IB_PDH pdh

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# loop_probe.py  Tian probe inside a cell, for inner loops
+# ----------------------------------------------------------------------------
+"""Runs a loop-gain deck whose probe sits on a net inside a cell.
+
+Usage: python3 benches/loop_probe.py DECK CELL INSTANCE TERMINAL
+
+The cell netlist that signoff supplies is copied into the run folder, the
+given terminal of INSTANCE inside CELL is moved onto a new net NET_tian, and
+the Tian sources vtian (series, load side positive) and itian (shunt, into
+the driving side) are placed inside the cell. DECK includes header.spice and
+cells.spice from the run folder and probes the loop through
+@v.<path>.vtian and @i.<path>.itian. Nothing in the project's own netlists
+is changed.
+"""
+
+import os
+import subprocess
+import sys
+
+
+class ProbeError(RuntimeError):
+    pass
+
+
+def split_terminal(netlist, cell, instance, terminal):
+    """Netlist text with the probe placed on one terminal inside `cell`."""
+    lines = netlist.splitlines()
+    inside = False
+    found = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside = True
+            continue
+        if inside and head.startswith(".ends"):
+            if found is None:
+                raise ProbeError(f"{instance} not found in {cell}")
+            net = found[1]
+            probe = [f"vtian {net}_tian {net} dc 0 ac 0", f"itian 0 {net} dc 0 ac 0"]
+            return "\n".join(lines[:index] + probe + lines[index:]) + "\n", net
+        if inside and head == instance.lower():
+            if terminal < 1 or terminal >= len(fields):
+                raise ProbeError(f"{instance} has no terminal {terminal}")
+            if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                raise ProbeError(f"{instance} continues on the next line")
+            found = (index, fields[terminal])
+            fields[terminal] = fields[terminal] + "_tian"
+            lines[index] = " ".join(fields)
+    raise ProbeError(f"cell {cell} not found")
+
+
+def main():
+    if len(sys.argv) != 5:
+        sys.exit("usage: loop_probe.py DECK CELL INSTANCE TERMINAL")
+    deck, cell, instance, terminal = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        sys.exit("loop_probe: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    with open(netlist) as handle:
+        text, _ = split_terminal(handle.read(), cell, instance, terminal)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(text)
+    with open(header) as handle:
+        header_text = handle.read()
+    with open(os.path.join(folder, "header.spice"), "w") as out:
+        out.write(header_text)
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi '{pdk}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(init) + "\n")
+    with open(deck) as handle, open(os.path.join(folder, "run.sp"), "w") as out:
+        out.write(handle.read())
+
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=os.getcwd()))
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        sys.exit(f"loop_probe: ngspice failed, see {folder}/run.log")
+    for line in result.stdout.splitlines():
+        if " = " in line and line.split(" = ")[0].strip().isidentifier():
+            print(line.strip())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ProbeError as error:
+        sys.exit(f"loop_probe: {error}")

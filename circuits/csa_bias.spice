@@ -1,0 +1,90 @@
+* ----------------------------------------------------------------------------
+* csa_bias.spice  CSA bias mirrors, line filters and Mf sink
+* ----------------------------------------------------------------------------
+.subckt csa_bias VDD VSS IB IBF IBMF RST RSTB VGF NW SG PB CP
+
+* ---------------------------------------------------------------- reset inverter
+XINV   RSTB RST  VDD  VSS  sg13g2_inv_1
+
+* ---------------------------------------------------------------- mirrors
+* 5 uA reference from the bias block
+XMNB   IB   IB   VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMNP   PBD  IB   VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* load reference, degenerated as the loads are
+XMPB   PBD  PBD  PBS  VDD  sg13_lv_pmos w=4u   l=1u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XRPB   VDD  PBS  VDD  rppd w=1u l=77u b=0
+XMNQ   CP   IB   VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* PMOS cascode gate, W/L 4/3
+XMPCB  CP   CP   VDD  VDD  sg13_lv_pmos w=2u   l=1.5u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* ---------------------------------------------------------------- Mf well
+* one 10 um finger of the first cut's input device, so NW tracks IN
+XMNW   NW   IB   VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMPW   NW   NW   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3.4p   ps=20.7u  pd=20.7u
+
+* ---------------------------------------------------------------- fold sink reference
+* One seventieth of the sink with seventy times its resistor, so the sink
+* current is set by the resistor ratio.
+XMNF   IBF  IBF  SFD  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XRNF   SFD  VSS  VSS  rppd w=1u l=115u b=0
+
+* ---------------------------------------------------------------- sink gate filter
+* Triode stack and 12 pF, bypassed while RST is high so it settles during
+* reset. Gate tunnelling of the stack flows into SG, so the stack is kept at
+* eight devices. Twenty-eight moved SG by 96 mV at fast_hot, eight by 10 mV.
+XMSF1  IBF  VDD  SF1  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF2  SF1  VDD  SF2  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF3  SF2  VDD  SF3  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF4  SF3  VDD  SF4  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF5  SF4  VDD  SF5  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF6  SF5  VDD  SF6  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF7  SF6  VDD  SF7  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSF8  SF7  VDD  SG   VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCSF1  SG   VSS  cap_cmim w=45u l=45u
+XCSF2  SG   VSS  cap_cmim w=45u l=45u
+XCSF3  SG   VSS  cap_cmim w=45u l=45u
+XCSF4  SG   VSS  cap_cmim w=45u l=45u
+XMSFB  IBF  RST  SG   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- load gate
+* NMOS stack with its gate on VDD. A PMOS stack with its gate on VSS had
+* 0.39 V of Vsg at slow_cold and let the gate current of the loads lift PB
+* by 79 mV.
+XMPF1  PBD  VDD  PF1  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPF2  PF1  VDD  PF2  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPF3  PF2  VDD  PF3  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPF4  PF3  VDD  PF4  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPF5  PF4  VDD  PF5  VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPF6  PF5  VDD  PB   VSS  sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCPB   PB   VDD  cap_cmim w=36u l=36u
+XMPBB  PBD  RSTB PB   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- Mf sink
+* 0.25 uA into sixteen units, one unit out: 16 nA for the replica. Units of
+* 2u/10u keep the ratio within a few percent in weak inversion.
+XMMD1  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD2  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD3  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD4  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD5  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD6  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD7  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD8  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD9  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD10 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD11 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD12 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD13 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD14 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD15 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD16 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMS   VGF  IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* sets the replica pole near a few us together with the replica's gates
+XCVGF  VGF  VDD  cap_cmim w=26u l=26u
+
+* ---------------------------------------------------------------- wire loads
+cw_sg   SG   VSS  10f
+cw_nw   NW   VSS  10f
+cw_pb   PB   VSS  10f
+cw_vgf  VGF  VSS  30f
+.ends csa_bias
