@@ -7,9 +7,9 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
-.PHONY: all rtl tb pytest signoff test conversion sizing noise-budget crossings plots clean
+.PHONY: all rtl layout tb pytest signoff test conversion sizing noise-budget crossings plots clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------- logic
 rtl: build/rtl/popsca_ctrl.vvp
@@ -20,11 +20,20 @@ build/rtl/popsca_ctrl.vvp: $(RTL) rtl/build.sh
 tb:
 	bash tb/run_tb.sh
 
+# ---------------------------------------------------------------- layout
+layout: build/layout/csa_core.gds
+
+build/layout/csa_core.gds: layout/csa_core.py circuits/csa_core.spice
+	$(PYTHON) layout/csa_core.py
+
+doc/csa_core_layout.png: build/layout/csa_core.gds layout/csa_core_png.py
+	$(PYTHON) layout/csa_core_png.py
+
 # ---------------------------------------------------------------- tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
@@ -32,7 +41,7 @@ signoff: rtl
 test: rtl tb pytest signoff
 
 # ---------------------------------------------------------------- design runs
-conversion: rtl
+conversion: rtl layout
 	signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0
 
 sizing:
@@ -43,7 +52,7 @@ noise-budget:
 	$(PYTHON) measure/noise_budget.py --jobs $(JOBS)
 
 # each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) measure/crossings.py --jobs $(JOBS)
 
 plots:

@@ -1,102 +1,164 @@
-CSA loop gain by Tian's method
+* csa_loop: CSA loop gain by Tian's method, Rf and decay constant
 * ----------------------------------------------------------------------------
-* csa_loop.sp  CSA loop gain with full detector load
+* csa_loop.sp  CSA loop gain, Mf operating point, Rf and tauf
 * ----------------------------------------------------------------------------
-* ---------------------------------------------------------------- supplies
-VDD    VDD    0      {vdd}
-VDDC   VDDC   0      {vdd}
-IREF   IREF   0      10u
-VCAL   VCALS  0      0.6
-RCAL   VCALS  TP     1k
+.include $ROOT/benches/supply.inc
+.include $ROOT/benches/fixture.inc
+.include $ROOT/circuits/csa.spice
 
-* ---------------------------------------------------------------- bias and csa
-XBIAS  VDD 0 IREF VGF IBC IBS IBP IBR IBK IBI bias
-XCSA   VDDC 0 IN OUT FB TP RST VGF IBC csa
+* ---------------------------------------------------------------- front end
+* The chain of frontend.inc, with FB split off OUT for the probe. The CSA
+* supply runs through a meter so that its current can be read.
+vmcsa vdd   vddcsa 0
+xbias vdd    0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vddcsa 0 in out fb tp csarst ib_csa ib_fold ib_mf csa
+xinj  vdd    0 tp vcal inj tprst ib_inj inject
+xshp  vdd    0 out sho sho vbl ib_shp shaper
+xpdh  vdd    0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
+xcmp  vdd    0 pdo vthr comp ib_cmp comparator
 
-* receiving diodes of the other blocks
-XMDS   IBS IBS 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDP   IBP IBP 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDR   IBR IBR 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDK   IBK IBK 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDI   IBI IBI 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* reset held low through a kit buffer
-VRST   RSTIN  0      0
-XBRST  RST RSTIN VDD 0 sg13g2_buf_1
-
-* ---------------------------------------------------------------- detector
-CDET   IN     0      3p
-CWIRE  IN     0      2p
-ILEAK  0      IN     1n
-
-* ---------------------------------------------------------------- shaper buffer load
-XMFOL  VDD OUT BUF 0 sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=24.7u pd=24.7u
-IFOL   BUF    0      10u
-CSHD   BUF    0      6.3p
-CWOUT  OUT    0      20f
+* ---------------------------------------------------------------- controls
+* armed: CSA reset open, PDO tied to SHO, plate at VCAL. The reset level
+* is a source of its own, so the loop can also be read with the switch
+* closed.
+vlo   lo    0 0
+vhi   hi    0 {vdd}
+vrst  rst   0 0
+xb1   csarst  rst vddb 0 sg13g2_buf_1
+xb2   pdhrst  hi vddb 0 sg13g2_buf_1
+xb3   pdhhold lo vddb 0 sg13g2_buf_1
+xb4   inj     lo vddb 0 sg13g2_buf_1
+xb5   tprst   hi vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- loop probe
-* series voltage and shunt current injection at OUT, driving FB
-VINJ   OUT    FB     dc 0 ac 1
-IINJ   0      OUT    dc 0 ac 0
+* series voltage and shunt current injection, driver OUT, load FB
+vinj  fb  out dc 0 ac 0
+iinj  0   out dc 0 ac 0
+
+* ---------------------------------------------------------------- Rf probe
+irf   0   in  dc 0 ac 0
+
+* ---------------------------------------------------------------- charge
+* 0.5 fC triangle with 2 ns rise at 1 us, small enough for Mf to stay linear
+isig  0   in  pwl(0 0 1u 0 1.002u 0.25u 1.004u 0)
 
 .control
-save v(VDD) v(IN) v(OUT) v(FB) v(VGF) i(VINJ) i(VDDC)
+save vdd in out fb sho xcsa.vgf vinj#branch vmcsa#branch
+
+* ---------------------------------------------------------------- operating point
 op
-let mf_vg    = v(VGF)
-let mf_vsg   = v(IN) - v(VGF)
-let mf_vds   = v(IN) - v(FB)
-let rf_mohm  = mf_vds / 1n / 1e6
-let in_vsg   = v(VDD) - v(IN)
-let out_v    = v(OUT)
-let csa_ua   = -i(VDDC) * 1e6
+let mf_vg   = v(xcsa.vgf)
+let mf_vsg  = v(in) - v(xcsa.vgf)
+let mf_vds  = v(in) - v(fb)
+let in_vsg  = v(vdd) - v(in)
+let out_v   = v(out)
+let csa_ua  = vmcsa#branch*1e6
+let rf_static_mohm = mf_vds/1n/1e6
 echo "mf_vg = $&mf_vg"
 echo "mf_vsg = $&mf_vsg"
 echo "mf_vds = $&mf_vds"
-echo "rf_mohm = $&rf_mohm"
 echo "in_vsg = $&in_vsg"
 echo "out_v = $&out_v"
 echo "csa_ua = $&csa_ua"
+echo "rf_static_mohm = $&rf_static_mohm"
 
-* voltage injection
-ac dec 40 1k 10g
-let v1 = v(OUT)
-let i1 = i(VINJ)
+* ---------------------------------------------------------------- loop states
+* The loop is read with the reset switch closed, then armed. The row takes
+* the lower margin, and the armed state is left in place for the rest.
+let vddlevel = v(vdd)
+set vddlevel = $&vddlevel
+set pmworst = 999
+foreach closed 1 0
+  if $closed > 0
+    alter vrst dc = $vddlevel
+    set tag = reset
+  else
+    alter vrst dc = 0
+    set tag = armed
+  end
 
-* current injection
-alter VINJ acmag = 0
-alter IINJ acmag = 1
-ac dec 40 1k 10g
-let v2 = v(OUT)
-let i2 = i(VINJ)
+* ---------------------------------------------------------------- feedback resistance
+* Mf, with the reset switch beside it when closed, at 10 Hz
+  alter irf acmag = 1
+  ac lin 1 10 10
+  let rfb = 1/real(1/(v(in) - v(fb)))/1e3
+  alter irf acmag = 0
+  echo "rfb_kohm_$tag = $&rfb"
 
-* Tian combination
-let tloop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
-let tmag  = mag(tloop)
-let tph   = 180 / pi * cph(tloop)
-let gain_db = 20 * log10(tmag[0])
-echo "loop_gain_db = $&gain_db"
+* ---------------------------------------------------------------- voltage injection
+  alter iinj acmag = 0
+  alter vinj acmag = 1
+  ac dec 40 1 10g
+  let tv = -v(out)/v(fb)
+  set vplot = $curplot
 
-* unity crossing, scanned from low frequency
-let n = length(tmag)
-let k = 0
-let ugf_mhz = -1
-let pm_deg = -999
-while k < n - 1
-  if tmag[k] >= 1
-    if tmag[k + 1] < 1
-      let fa = frequency[k]
-      let fb = frequency[k + 1]
-      let frac = (log(tmag[k])) / (log(tmag[k]) - log(tmag[k + 1]))
-      let ugf_mhz = real(fa * (fb / fa) ^ frac) / 1e6
-      let pha = tph[k] + frac * (tph[k + 1] - tph[k])
-      let pm_deg = real(180 + pha)
-      break
+* ---------------------------------------------------------------- current injection
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 1 10g
+  let iy = -vinj#branch
+  let ti = (1 - iy)/iy
+  let tv = {$vplot}.tv
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tmag = mag(tl)
+  let tph = cph(tl)*180/pi
+  let f = frequency
+  alter iinj acmag = 0
+
+* ---------------------------------------------------------------- crossing
+* The first point below unity after a start above it is the crossover. A
+* loop that never rises above unity or never falls below it reports -999.
+  let pm = -999
+  let ugf = -1
+  let n = length(f)
+  if tmag[0] > 1
+    let k = 1
+    while k < n
+      if tmag[k] < 1
+        let frac = (tmag[k-1] - 1)/(tmag[k-1] - tmag[k])
+        let ugf = (f[k-1] + frac*(f[k] - f[k-1]))/1e6
+        let pm = 180 + tph[k-1] + frac*(tph[k] - tph[k-1])
+        let k = n
+      end
+      let k = k + 1
     end
   end
-  let k = k + 1
+  let gain_db = 20*log10(tmag[0])
+  echo "pm_deg_$tag = $&pm"
+  echo "ugf_mhz_$tag = $&ugf"
+  echo "loop_gain_db_$tag = $&gain_db"
+  if pm < $pmworst
+    set pmworst = $&pm
+  end
 end
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
+echo "pm_deg = $pmworst"
+echo "ugf_mhz = $&ugf"
+echo "loop_gain_db = $&gain_db"
+
+* ---------------------------------------------------------------- small-signal Rf
+* Unit current into IN at 10 Hz, loop closed. The real part of the
+* feedback admittance leaves Cf out.
+alter iinj acmag = 0
+alter irf acmag = 1
+ac lin 1 10 10
+let yf = 1/(v(in) - v(fb))
+let rf = 1/real(yf)/1e6
+echo "rf_mohm = $&rf"
+alter irf acmag = 0
+
+* ---------------------------------------------------------------- decay tail
+* OUT falls by Q/Cf and returns through Rf. The deviation is read 1.5 us
+* after the charge, three peaking times on, and tauf is the time it takes
+* to fall by e from there.
+tran 10n 31u
+meas tran outbase find v(out) at=0.99u
+meas tran outfirst find v(out) at=2.5u
+let devfirst = outbase - outfirst
+let outlevel = outbase - devfirst/exp(1)
+meas tran tlevel when v(out)=$&outlevel rise=1 from=2.5u
+let tauf = (tlevel - 2.5u)*1e6
+let step_mv = devfirst*1e3
+echo "tail_mv = $&step_mv"
+echo "tauf_us = $&tauf"
 .endc
 .end

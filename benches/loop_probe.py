@@ -3,15 +3,17 @@
 # ----------------------------------------------------------------------------
 """Runs a loop-gain deck whose probe sits on a net inside a cell.
 
-Usage: python3 benches/loop_probe.py DECK CELL INSTANCE TERMINAL
+Usage: python3 benches/loop_probe.py DECK CELL "DRAIN GATE SOURCE" TERMINAL
 
 The cell netlist that signoff supplies is copied into the run folder, the
-given terminal of INSTANCE inside CELL is moved onto a new net NET_tian, and
+given terminal of the one device inside CELL whose drain, gate and source
+are on the named nets is moved onto a new net NET_tian, and
 the Tian sources vtian (series, load side positive) and itian (shunt, into
 the driving side) are placed inside the cell. DECK includes header.spice and
 cells.spice from the run folder and probes the loop through
 @v.<path>.vtian and @i.<path>.itian. Nothing in the project's own netlists
-is changed.
+is changed. The device is found by its nets rather than its name, because
+an extracted netlist renumbers devices but keeps port and inner net names.
 """
 
 import os
@@ -23,11 +25,12 @@ class ProbeError(RuntimeError):
     pass
 
 
-def split_terminal(netlist, cell, instance, terminal):
+def split_terminal(netlist, cell, nets, terminal):
     """Netlist text with the probe placed on one terminal inside `cell`."""
+    wanted = [net.lower() for net in nets.split()]
     lines = netlist.splitlines()
     inside = False
-    found = None
+    found = []
     for index, line in enumerate(lines):
         fields = line.split()
         if not fields:
@@ -37,26 +40,28 @@ def split_terminal(netlist, cell, instance, terminal):
             inside = True
             continue
         if inside and head.startswith(".ends"):
-            if found is None:
-                raise ProbeError(f"{instance} not found in {cell}")
-            net = found[1]
+            if len(found) != 1:
+                raise ProbeError(f"{len(found)} devices on nets {nets} in {cell}, one expected")
+            line_index = found[0]
+            fields = lines[line_index].split()
+            if terminal < 1 or terminal > len(wanted):
+                raise ProbeError(f"terminal {terminal} is not one of the named nets")
+            if line_index + 1 < len(lines) and lines[line_index + 1].startswith("+"):
+                raise ProbeError(f"{fields[0]} continues on the next line")
+            net = fields[terminal]
+            fields[terminal] = net + "_tian"
+            lines[line_index] = " ".join(fields)
             probe = [f"vtian {net}_tian {net} dc 0 ac 0", f"itian 0 {net} dc 0 ac 0"]
             return "\n".join(lines[:index] + probe + lines[index:]) + "\n", net
-        if inside and head == instance.lower():
-            if terminal < 1 or terminal >= len(fields):
-                raise ProbeError(f"{instance} has no terminal {terminal}")
-            if index + 1 < len(lines) and lines[index + 1].startswith("+"):
-                raise ProbeError(f"{instance} continues on the next line")
-            found = (index, fields[terminal])
-            fields[terminal] = fields[terminal] + "_tian"
-            lines[index] = " ".join(fields)
+        if inside and head.startswith("x") and [field.lower() for field in fields[1:1 + len(wanted)]] == wanted:
+            found.append(index)
     raise ProbeError(f"cell {cell} not found")
 
 
 def main():
     if len(sys.argv) != 5:
-        sys.exit("usage: loop_probe.py DECK CELL INSTANCE TERMINAL")
-    deck, cell, instance, terminal = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
+        sys.exit('usage: loop_probe.py DECK CELL "DRAIN GATE SOURCE" TERMINAL')
+    deck, cell, nets, terminal = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -64,7 +69,7 @@ def main():
         sys.exit("loop_probe: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     with open(netlist) as handle:
-        text, _ = split_terminal(handle.read(), cell, instance, terminal)
+        text, _ = split_terminal(handle.read(), cell, nets, terminal)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(text)
     with open(header) as handle:

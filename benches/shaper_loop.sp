@@ -6,8 +6,9 @@
 .include $ROOT/benches/fixture.inc
 
 * ---------------------------------------------------------------- chain
-xbias vdd 0 iref vgf ib_csa ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xcsa  vdd 0 in out out tp csarst vgf ib_csa csa
+.include $ROOT/circuits/csa.spice
+xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vdd 0 in out out tp csarst ib_csa ib_fold ib_mf csa
 xshp  vdd 0 out sho fb vbl ib_shp shaper
 xpdh  vdd 0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
 xcmp  vdd 0 pdo vthr comp ib_cmp comparator
@@ -29,9 +30,9 @@ vprobe fb  sho 0 ac 1
 iprobe 0   fb  0 ac 0
 
 .control
-save v(sho) v(fb) v(out) v(vgf) i(vprobe)
+save v(sho) v(fb) v(out) v(xcsa.vgf) i(vprobe)
 op
-print v(sho) v(out) v(vgf)
+print v(sho) v(out) v(xcsa.vgf)
 ac dec 40 1k 1g
 let tv = -v(sho)/v(fb)
 alter vprobe acmag = 0

@@ -1,79 +1,97 @@
-CSA and bias start-up from 0 V
+* startup: front end from 0 V, settling of VGF and the shaper baseline
 * ----------------------------------------------------------------------------
-* startup.sp  replica bias and CSA settling after power-up
+* startup.sp  Mf replica and shaper baseline settling after power-up
 * ----------------------------------------------------------------------------
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/frontend.inc
 
-* ---------------------------------------------------------------- supplies
-* 10 us ramp from 0 V, with the reference sink on from the start
-VDD    VDD    0      dc {vdd} pwl(0 0 10u {vdd})
-IREF   IREF   0      10u
-VCAL   VCALS  0      dc 0.6 pwl(0 0 10u 0.6)
-RCAL   VCALS  TP     1k
+.param tramp    = 10u
+.param trelease = {tramp + 10u}
+.param tstop    = 1m
+.csparam trelease = {trelease}
+.csparam tstop    = {tstop}
 
-* ---------------------------------------------------------------- bias and csa
-XBIAS  VDD 0 IREF VGF IBC IBS IBP IBR IBK IBI bias
-XCSA   VDD 0 IN OUT OUT TP RST VGF IBC csa
+* ---------------------------------------------------------------- power-up
+* supply.inc with VDD and IREF ramped together from 0 V
+vdd     vdd     0       pwl(0 0 {tramp} {vdd})
+vddb    vddb    0       pwl(0 0 {tramp} {vdd})
+iref    irefs   0       pwl(0 0 {tramp} 10u)
+rirefp  irefs   0       100meg
+rirefs  iref    irefs   1k
 
-* receiving diodes of the other blocks
-XMDP   IBP IBP 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDR   IBR IBR 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDK   IBK IBK 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDI   IBI IBI 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* reset high through a kit buffer until 10 us, as while RST_N is low
-VRST   RSTIN  0      dc 0 pwl(0 0 10u {vdd} 10.002u 0)
-XBRST  RST RSTIN VDD 0 sg13g2_buf_1
-
-* ---------------------------------------------------------------- detector
-CDET   IN     0      3p
-CWIRE  IN     0      2p
-ILEAK  0      IN     1n
-
-* ---------------------------------------------------------------- shaper as load
-VBLS   VBLS   0      0.35
-RBL    VBLS   VBL    1k
-XSHP   VDD 0 OUT SHO SHO VBL IBS shaper
+* ---------------------------------------------------------------- controls
+* As the controller holds them in reset: CSA reset closed, PDO tied to SHO,
+* plate at VCAL. The CSA reset opens 10 us after the supply is up.
+vrsts rsts  0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 0.5n} 0)
+vlo   lo    0 0
+vhis  his   0 pwl(0 0 {tramp} {vdd})
+xb1   csarst  rsts vddb 0 sg13g2_buf_1
+xb2   pdhrst  his  vddb 0 sg13g2_buf_1
+xb3   pdhhold lo   vddb 0 sg13g2_buf_1
+xb4   inj     lo   vddb 0 sg13g2_buf_1
+xb5   tprst   his  vddb 0 sg13g2_buf_1
 
 .control
-* the operating point at full supply gives the final values; a slow drift
-* near the end of the run then reads as unsettled
-op
-let gop = v(VGF)
-let oop = v(OUT)
-set gfinal = $&gop
-set ofinal = $&oop
+save xcsa.vgf sho out vdd
+tran 50n $&tstop 0 0.5u uic
 
-save v(VGF) v(OUT)
-tran 20n 60u uic
+* ---------------------------------------------------------------- slow nodes
+* VGF at the reset release, and how far OUT runs from its final level
+* after it, show which of the two sets the start-up time
+meas tran vgfrelease find v(xcsa.vgf) at=$&trelease
+meas tran outend find v(out) at=$&tstop
+meas tran outlow min v(out) from=$&trelease to=$&tstop
+meas tran outhigh max v(out) from=$&trelease to=$&tstop
+let outdipmv = (outend - outlow)*1e3
+let outrisemv = (outhigh - outend)*1e3
+echo "out_dip_mv = $&outdipmv"
+echo "out_rise_mv = $&outrisemv"
 
-* last time at which VGF or OUT is outside 1 % of its final value
-let vgf  = v(VGF)
-let vout = v(OUT)
-let n    = length(time)
-let gfin = $gfinal
-let ofin = $ofinal
-let k    = n - 1
-let settle_us = 1e6
-let last = -1
-while k ge 0
-  if abs(vgf[k] - gfin) gt 0.01 * abs(gfin)
-    let last = k
-    break
-  end
-  if abs(vout[k] - ofin) gt 0.01 * abs(ofin)
-    let last = k
-    break
-  end
-  let k = k - 1
+* ---------------------------------------------------------------- final values
+* Final values are read at the end of the run. They stand only if both
+* signals moved by less than a quarter of their band over the last 200 us,
+* because a slow creep inside the band would make the end value, and so
+* the settle time, wrong.
+let vgf = v(xcsa.vgf)
+let sho = v(sho)
+let tlast = tstop - 200u
+meas tran vgfend find v(xcsa.vgf) at=$&tstop
+meas tran shoend find v(sho) at=$&tstop
+meas tran vgfearly find v(xcsa.vgf) at=$&tlast
+meas tran shoearly find v(sho) at=$&tlast
+let vgfband = 0.01*abs(vgfend)
+let shoband = 1m
+let vgfcreep = abs(vgfend - vgfearly)
+let shocreep = abs(shoend - shoearly)
+
+* ---------------------------------------------------------------- last time outside
+let vgfout = abs(vgf - vgfend) gt vgfband
+let shoout = abs(sho - shoend) gt shoband
+let vgfsettle = vecmax(time*vgfout)*1e6
+let shosettle = vecmax(time*shoout)*1e6
+let settle = vecmax(time*((vgfout + shoout) gt 0))*1e6
+
+* unsettled when the run ends before the settle time is 200 us old
+let settled = 1
+if settle*1u > tlast
+  let settled = 0
 end
-* settled only if the window reaches back past the last 5 us of the run
-if last ge 0
-  if time[n - 1] - time[last] gt 5u
-    let settle_us = time[last + 1] * 1e6
-  end
+if vgfcreep > vgfband/4
+  let settled = 0
 end
-echo "vgf_final = $&gfin"
-echo "out_final = $&ofin"
-echo "settle_us = $&settle_us"
+if shocreep > shoband/4
+  let settled = 0
+end
+if settled < 1
+  let settle = 1e4
+end
+let vgfcreepmv = vgfcreep*1e3
+let shocreepmv = shocreep*1e3
+echo "vgf_creep_mv = $&vgfcreepmv"
+echo "sho_creep_mv = $&shocreepmv"
+echo "vgf_settle_us = $&vgfsettle"
+echo "sho_settle_us = $&shosettle"
+echo "settled = $&settled"
+echo "settle_us = $&settle"
 .endc
 .end

@@ -44,7 +44,10 @@ XCSF1  SG   VSS  cap_cmim w=45u l=45u
 XCSF2  SG   VSS  cap_cmim w=45u l=45u
 XCSF3  SG   VSS  cap_cmim w=45u l=45u
 XCSF4  SG   VSS  cap_cmim w=45u l=45u
-XMSFB  IBF  RST  SG   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A transmission gate, because at slow_cold a lone NMOS passing 0.6 V with
+* 1.08 V on its gate left SG 60 mV short of IBF after 10 us of reset.
+XMSFB  IBF  RST  SG   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSFP  IBF  RSTB SG   VDD  sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ---------------------------------------------------------------- load gate
 * NMOS stack with its gate on VDD. A PMOS stack with its gate on VSS had
@@ -81,6 +84,14 @@ XMMD16 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  
 XMMS   VGF  IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * sets the replica pole near a few us together with the replica's gates
 XCVGF  VGF  VDD  cap_cmim w=26u l=26u
+
+* ---------------------------------------------------------------- VGF pull-down
+* About 150 nA from IB while RST is high. VGF rides up with VDD on XCVGF,
+* and the 16 nA sink alone took 40 us to bring it down after power-up.
+* VGF ends the reset some 80 mV low, and the replica lifts it back within a
+* few us of the release.
+XMVS   VGF  RST  VGR  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMVR   VGR  IB   VSS  VSS  sg13_lv_nmos w=0.3u l=10u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------- wire loads
 cw_sg   SG   VSS  10f

@@ -5,7 +5,7 @@
 Popsca design failures
 ======================
 
-Each entry is a failure met while the first transistor cut was built. All
+Each entry is a failure met while the channel was built. All
 runs are schematic. "Scratch" marks a deck run outside the project's benches.
 
 1 Front end
@@ -51,8 +51,9 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    the last value of its run as the final value. At slow_cold the CSA output
    fell to 0.35 V after the reset was released and crept back for more than
    200 us (scratch run of the deck to 200 us), yet it read as settled at
-   41 us. The bench now takes the final values from its operating point at
-   full supply and reads slow_cold and fast_hot as unsettled.
+   41 us. The bench now runs to 1 ms and takes its final values only when
+   VGF and SHO moved by less than a quarter of their bands over the last
+   200 us.
 10. **Rf spread over corners.** The replica sets Rf at 23 MOhm (tt),
     55 MOhm (slow_cold) and 11 MOhm (fast_hot), because its weak-inversion
     sink and the offset of VREP against IN (18 to 34 mV) both move with the
@@ -60,6 +61,64 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     drop of 40 mV, closed by a small OTA) held Rf at 26 to 62 MOhm but rang
     with a 25 us period and never settled within the start-up time, so it
     was not kept.
+
+11. **Booster loop unstable.** A first booster of 8u/8u with no compensation
+    showed negative phase margin in the Tian probe at the cascode gate
+    (csa_boost_loop, scratch, tt), and 19 to 39 degrees once sized up.
+    Fixed by a 45 um cap_cmim from the booster output to VSS as its dominant
+    pole, which puts the booster crossing near 10 MHz, below the main loop's
+    crossing and the fold pole.
+12. **Latched operating point at slow_cold.** Once the input device's gate
+    leakage was counted, the operating point at slow_cold settled with OUT
+    at VDD and IN low, a second stable state that Mf cannot leave. Fixed by
+    a small PMOS clamp (XMCL) from OUT to IN that conducts only when OUT
+    rises far above its working level, so the op now converges without gmin
+    stepping at every corner.
+13. **Offsets from the bias filter stacks.** The first sink-gate filter of
+    28 series devices with gates at VDD gave SG a -96 mV offset at fast_hot,
+    and a PMOS stack on PB gave +79 mV at slow_cold, because every device's
+    gate current flows through the rest of the stack (an offset that grows
+    with the square of the count). Fixed by NMOS stacks of 8 (SG) and 6
+    (PB) devices with a larger MIM capacitor (csa_op prints sg_drop_mv and
+    pb_drop_mv, -10 mV at fast_hot).
+14. **Fold sink near weak inversion.** With 0.24 V across its degeneration
+    resistor the sink ran at 4.4 Ut at fast_hot and the booster's noise term
+    rose from 51 to 88 e (noise budget, fast_hot). Fixed by about 0.15 V of
+    degeneration (rppd of about 430 Ohm).
+15. **Input device length and width.** L = 1 um raised the ENC, and widths
+    of 400 and 480 um at L = 0.3 um or a 1.4 times larger drain current gave
+    no gain. Moving L from 0.5 to 0.3 um at equal gate capacitance cut the
+    ENC at fast_hot from 302 to 277 e (enc bench, schematic), and
+    1040 um / 0.3 um with 104 fingers is kept.
+16. **Quiet-model copy not applied.** The first noise budget made the rppd
+    noiseless in a copy of its model file that the deck never read, so the
+    resistor terms read zero. The budget now checks that every quiet copy is
+    included and fails otherwise.
+17. **Mf stack in moderate inversion.** Narrow 0.15u/10u devices in the Mf
+    stack ran at 116 mV per decade, so Rf moved with the bias far more than
+    the weak-inversion formula gives. Fixed by 2u/10u units (two in series
+    for Mf, sixteen in parallel for the replica).
+18. **Start-up past 50 us at tt and slow_cold.** The startup bench gave
+    56.7 us (tt) and 121 us (slow_cold). VGF rides up with VDD on its
+    capacitor to VDD, and only the 16 nA sink brought it down, so it was
+    still 0.27 V high when the reset opened and OUT dipped 146 mV. At
+    slow_cold the single NMOS bypass of the sink-gate filter also left SG
+    60 mV short, and SG then crept for hundreds of microseconds. Fixed by a
+    150 nA pull-down on VGF while RST is high and a transmission-gate bypass
+    (32.6, 39.3 and 29.9 us at tt, slow_cold and fast_hot, schematic).
+19. **CSA loop in reset at 32 degrees.** Once csa_loop also read the loop
+    with the reset switch closed, the 0.1 MOhm switch gave 41.9, 54.0 and
+    31.6 degrees (tt, slow_cold, fast_hot), because its zero with Cf sat
+    near the loop crossing. Fixed by two series 0.3u/10u transmission gates
+    (0.65 to 0.75 MOhm), which give 71.6, 74.9 and 67.8 degrees (schematic).
+20. **Front-end bow of about 2.2 LSB.** frontend_linearity shows the hold
+    amplitude growing faster than the charge at every corner (2.18, 2.34
+    and 2.41 LSB on the endpoint line at tt, slow_cold and fast_hot). Mf's
+    restoring current saturates for large steps, so 500 ns after the charge
+    OUT keeps 77 % of a 0.5 fC step and 90 % of a 7.5 fC step (scratch copy
+    of the bench, tt). With Mf replaced by an ideal resistor of the same
+    small-signal value the bow fell to 0.21 LSB (scratch, tt). Not fixed, see
+    the design review.
 
 2 Shaper and injection
 ----------------------
