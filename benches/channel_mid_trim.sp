@@ -4,6 +4,17 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/fixture.inc
 
+* ---------------------------------------------------------------- timing
+* settle must equal SETTLE_CYCLES in rtl/popsca_ctrl.sv, or the charge
+* arrives before the controller is armed.
+.param tclk     = 10n
+.param trelease = 12u
+.param settle   = 2000
+.param tpulse   = {trelease + settle*tclk + 1u}
+.param tstop    = {tpulse + 4u}
+.csparam tpulse = {tpulse}
+.csparam tstop  = {tstop}
+
 * ---------------------------------------------------------------- power-up
 * The run starts from 0 V with uic. An operating point with the co-simulated
 * controller does not converge, because its outputs are not yet in their
@@ -14,19 +25,31 @@ iref    irefs   0       pwl(0 0 2u 10u)
 rirefp  irefs   0       100meg
 rirefs  iref    irefs   1k
 .include $ROOT/circuits/logic.spice
+.include $ROOT/circuits/csa.spice
 .include $ROOT/circuits/channel.spice
 
 xch vdd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
 + c7 c6 c5 c4 c3 c2 c1 c0 valid channel
 
 * ---------------------------------------------------------------- logic inputs
-* 100 MHz clock with 0.5 ns edges, TRIM_SET 16. Reset is released at 12 us,
-* once the Mf replica has settled; released at 2.5 us the CSA stayed stuck.
-vclks clks  0 pulse(0 {vdd} 2.5n 0.5n 0.5n 4.5n 10n)
-vrsts rsts  0 pwl(0 0 12u 0 12.0005u {vdd})
+* 100 MHz clock, TRIM_SET 16. Reset is released once the Mf replica has
+* settled. Released at 2.5 us, the CSA stayed stuck.
+* Every corner of the clock source is a breakpoint, after which ngspice cuts
+* the step to a tenth. Of the clock shapes tried, an inverted source with
+* 0.2 ns edges into one kit inverter costs the fewest Newton iterations and
+* still places a timepoint within 0.1 ns of each CLK edge. Slower edges or a
+* sine squared by kit cells save steps, but the bridge then sees CLK up to
+* 2 ns late because one step spans the whole edge.
+* The clock starts ten periods before reset release, so its phase is kept.
+* Until then the controller is held in reset and CLK reaches only its input
+* bridge, while a clocked cycle costs about six times the steps of an idle
+* one.
+.param tclock   = {trelease - 10*tclk}
+vclks clkb  0 pulse({vdd} 0 {tclock + 2.65n} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+vrsts rsts  0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})
 vlo   lo    0 0
 vhi   hi    0 {vdd}
-xbclk clk   clks vddb 0 sg13g2_buf_1
+xiclk clk   clkb vddb 0 sg13g2_inv_1
 xbrst rstn  rsts vddb 0 sg13g2_buf_1
 xbcal calen lo   vddb 0 sg13g2_buf_1
 xbts4 ts4   hi   vddb 0 sg13g2_buf_1
@@ -36,27 +59,37 @@ xbts1 ts1   lo   vddb 0 sg13g2_buf_1
 xbts0 ts0   lo   vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- charge
-* 4 fC triangle with 2 ns rise, after the 3000-cycle settle
-isig  0   in  pwl(0 0 43u 0 43.002u 2u 43.004u 0)
+* 4 fC triangle with 2 ns rise
+isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} 2u {tpulse + 4n} 0)
+
+* KLU factors and solves the matrix in about 30 % less time than the default
+* solver
+.option klu
 
 .control
 * The co-simulated controller makes ngspice force trtol to 1, which doubles
 * the run time. Counts are 10 ns apart, so trtol 7 and reltol 1e-3 serve.
-option reltol=1e-3
+* Trapezoidal integration resolves the clock edges in fewer steps than gear.
+option reltol=1e-3 method=trap
 set xtrtol=7
 save v(vdd) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd)
 + v(xch.out) v(xch.sho) v(xch.pdo) v(xch.ramp) v(xch.comp)
 + v(xch.t4) v(xch.t3) v(xch.t2) v(xch.t1) v(xch.t0)
-tran 2n 47u uic
-meas tran iavg avg i(vdd) from=38u to=47u
+
+let tfrom   = tpulse - 5u
+let tsupply = tstop - 1u
+let tread   = tstop - 0.1u
+tran 2n $&tstop uic
+
+meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop
 meas tran tvalid when v(valid)=0.6 rise=1
-meas tran vsupply find v(vdd) at=46u
+meas tran vsupply find v(vdd) at=$&tsupply
 let power = -iavg*vsupply*1e3
 let code = 0
 let trim = 0
 let weight = 128
 foreach bit c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran level find v($bit) at=46.9u
+  meas tran level find v($bit) at=$&tread
   if level gt 0.6
     let code = code + weight
   end
@@ -64,7 +97,7 @@ foreach bit c7 c6 c5 c4 c3 c2 c1 c0
 end
 let weight = 16
 foreach bit xch.t4 xch.t3 xch.t2 xch.t1 xch.t0
-  meas tran level find v($bit) at=46.9u
+  meas tran level find v($bit) at=$&tread
   if level gt 0.6
     let trim = trim + weight
   end
@@ -74,6 +107,15 @@ let code = code + 0*tvalid
 echo "code = $&code"
 echo "power_mw = $&power"
 echo "trim = $&trim"
+
+* ---------------------------------------------------------------- run cost
+* ngspice holds its statistics in no vector, so sed renames lines of the
+* rusage listing into figures. The sed expressions hold no quotes, spaces or
+* equals signs because ngspice rewrites those in shell arguments. The times
+* are by the wall clock and equal the CPU time only while the run has a core
+* to itself.
+rusage all > tran_stats.txt
+shell sed -n -e s/^Accepted.timepoints/tran_accepted/p -e s/^Rejected.timepoints/tran_rejected/p -e /^Transient.iterations.[^f]/s/^Transient.iterations/tran_iterations/p -e s/^Transient.load.time/tran_load_s/p -e s/^Transient.analysis.time/tran_wall_s/p tran_stats.txt
 wrdata conversion.txt v(xch.sho) v(xch.pdo) v(xch.ramp) v(xch.comp)
 .endc
 .end

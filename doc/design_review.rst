@@ -12,7 +12,7 @@ The channel plan was reviewed against the specification before any design
 work, by working concrete cases at the worst corner. A second reading of the
 plan added four cases (C1 to C4). The table below gives each failing case,
 its severity, the fix, the test or run that covers it and its status in this
-first transistor cut. "Pending" rows stand in the sign-off pending list.
+release. "Pending" rows stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +29,12 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
        point and only Mf and the leakage can charge it, so start-up takes
        40 to 300 us.
      - fatal
-     - Reset switch across Cf, closed while RST_N is low. The controller
-       waits 3000 cycles after release.
+     - Reset switch across Cf, closed while RST_N is low, with a pull-down
+       on VGF and bypassed bias filters during reset. The controller waits
+       2000 cycles after release, at least five times the longest tau_f.
      - startup bench from 0 V at every corner; run without the switch in
        the failure log
-     - met at tt, open at the extremes
+     - met
    * - R2
      - At slow_cold the Mf gate would have to sit below ground.
      - fatal
@@ -41,7 +42,7 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
        on a diode that tracks IN within 21 mV, because a well on IN fed
        charge back into IN. The gate budget is in the CSA netlist.
      - csa_loop prints the Mf operating point at each corner
-     - open: Rf spreads 11 to 55 MOhm
+     - met (see D6 for Rf)
    * - R3
      - A voltage step through Ctest tracks Cf, so calibration moves a true
        4 fC to code 118 or 140 at the MIM corners.
@@ -62,9 +63,9 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
        noise, not 100 e.
      - serious
      - Budget 150 e at L = 2 um, sweep L down at equal gate capacitance to
-       reach the stretch row.
-     - enc bench at every corner; capacitive-matching script
-     - open
+       reach the stretch row. The input device is now 1040 um / 0.3 um.
+     - enc bench at every corner; capacitive-matching script; noise budget
+     - enc met; stretch row missed
    * - R6
      - The trim window was inverted.
      - serious
@@ -81,7 +82,7 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
    * - R8
      - 3 us of settling after a calibration trial is shorter than tau_f.
      - serious
-     - 3000-cycle wait after each trial; the model takes tau_f.
+     - 2000-cycle wait after each trial; the model takes tau_f.
      - calibration search, not built
      - pending
    * - R9
@@ -128,10 +129,9 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
    * - C2
      - Mf saturates on large signals at slow_cold, 1.3 to 2 LSB of INL.
      - serious
-     - Not fixed in this cut. A slow servo sink for the leakage would let
-       Mf be weaker.
-     - CSA linearity at slow_cold, not run
-     - open
+     - Not fixed (see D8).
+     - frontend_linearity bench at every corner, own row
+     - pending
    * - C3
      - The INL row on the model uses a straight ramp and cannot see the
        ramp's own bow at slow_cold.
@@ -149,16 +149,151 @@ first transistor cut. "Pending" rows stand in the sign-off pending list.
      - ENC script test: 1 nA adds 76 e in quadrature at 500 ns
      - fixed
 
-2 Open findings
+2 Findings on the first transistor cut
+--------------------------------------
+
+The first transistor cut was reviewed as built, with A/B noise runs (one
+source made noiseless in a copy of a bench) and probe decks in scratch
+copies. The findings and their cover are listed in the following table.
+Figures in the status column are from the runs named in the results
+table of the README, on the extracted CSA core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 14 8
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - D1
+     - ENC of 308 e (tt) and 429 e (fast_hot). The Mf path, the CSA bias
+       lines (PB, SG, IB) and the shaper were over any budget.
+     - serious
+     - Budget by source at the worst corner. Input device at L = 0.3 um,
+       degenerated fold sink and loads, NMOS triode filters on SG and PB,
+       Mf as 2u/10u units with a replica of sixteen units.
+     - enc at every corner; `make noise-budget`
+     - met; 276 e at fast_hot against an aim of 260 e
+   * - D2
+     - ngspice's per-device noise summary misreports the kit's OSDI
+       devices.
+     - serious
+     - Every term is the quadrature difference of two enc runs, one with
+       the source noiseless (noise parameters of a model copy at zero, or a
+       10 nF capacitor on a bias line).
+     - `make noise-budget`, recorded in the noise budget document
+     - met
+   * - D3
+     - The cascode booster loop had 41.8 degrees at slow_cold, and no
+       bench saw it.
+     - serious
+     - Booster at 40 uA with a 45 um MIM capacitor as its dominant pole,
+       crossing near 10 MHz.
+     - csa_boost_loop (Tian probe at the cascode gate, main loop closed,
+       shaper as load), own row at least 55 degrees
+     - met
+   * - D4
+     - Rf was printed as Vds/1 nA, tau_f was 9 to 11 us at slow_cold and
+       the 3000-cycle waits were about 3 tau_f.
+     - serious
+     - csa_loop prints Rf as the small-signal dV/dI and tau_f from a
+       transient tail. The waits are 2000 cycles, at least five times the
+       longest tau_f.
+     - csa_loop, own row tauf at most 7 us; settle bench, own row at most
+       0.25 LSB
+     - met
+   * - D5
+     - csa_loop, pdh_loop and startup used ideal stand-ins for their
+       neighbours.
+     - serious
+     - Every bench takes IREF from the supply include, biases its block
+       from the bias cell and loads it with the next stage's cell. csa_loop
+       also reads the loop with the reset switch closed, and pdh_loop
+       sweeps the tracking current down to 50 nA.
+     - the benches themselves at every corner
+     - met; the reset-state loop needed a weaker switch (failure log)
+   * - D6
+     - Rf spreads 11 to 55 MOhm, because Mf works in weak inversion and
+       the replica's source sits away from IN.
+     - serious
+     - The replica's source is on FB, the drain side of Mf, so it holds
+       Mf's reverse current at 0.5 nA. Because VGF follows OUT, the
+       small-signal Rf is then Ut/(I_leak + I_R), at most about 31 MOhm at
+       85 C with 1 nA of leakage.
+     - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
+       fast_hot); enc at every corner
+     - pending; 21.6 MOhm at fast_hot, Mf term 142 e (schematic budget)
+   * - D7
+     - Start-up did not settle at slow_cold and fast_hot.
+     - serious
+     - Start-up timed to VGF within 1 % and SHO within 1 mV. A VGF
+       pull-down and a transmission-gate filter bypass while RST is high.
+     - startup bench at every corner
+     - met
+   * - D8
+     - Front-end linearity was seen at three charges only.
+     - serious
+     - Nine charges from 0.5 to 7.5 fC in one run; the curve goes to the
+       model.
+     - frontend_linearity at every corner, own row at most 0.5 LSB
+     - pending; about 2.2 to 2.4 LSB, see section 3
+   * - D9
+     - The idle bench could not fail from noise.
+     - serious
+     - Idle is a drift check without the clock. The noise trigger rate
+       comes from .noise at the comparator input through Rice's formula.
+     - idle bench, own row false_triggers; trigger_noise figure
+     - met
+   * - D10
+     - The whole-channel bench took about 25 CPU minutes.
+     - serious
+     - Shorter settle wait, and clock edges that cost fewer rejected time
+       points, with the circuit unchanged.
+     - CI wall time in the README
+     - met
+
+3 Open findings
 ---------------
 
-R1 is met at tt only. The startup bench starts from its own operating point
-at full supply, and at slow_cold and fast_hot the CSA output is still moving
-after 60 us. At slow_cold Mf runs near saturation after the reset is
-released (R2). At fast_hot the cause has not been run down yet; the sink-gate
-filter (96 us) and the VGF capacitor are the suspects. R2 and R5 share one cause: the replica in the bias block does
-not hold Rf over corners (11 MOhm at fast_hot, 55 MOhm at slow_cold), so the
-feedback noise dominates the ENC at fast_hot and Mf has little margin at
-slow_cold. A triode replica servo was tried and rang too slowly to settle
-within the start-up time. C2 has the same root and a servo leakage sink is
-the planned fix.
+D8 is the largest open finding. Mf's restoring current saturates for large
+steps, so the CSA output decays less during the 500 ns peaking for a large
+charge than for a small one, and the hold amplitude bows by about 2.2 LSB
+against the endpoint line. The attempts recorded at tt on the schematic
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - endpoint error (LSB)
+     - tau_f (us)
+   * - design (replica at 16 nA, 1 pF on VGF)
+     - 2.18
+     - 1.40
+   * - 2 pF on VGF
+     - 1.91
+     -
+   * - 4 pF on VGF
+     - 1.69
+     -
+   * - replica at 8 nA
+     - 1.50
+     -
+   * - replica at 8 nA, 4 pF on VGF
+     - 1.19
+     - 3.31
+   * - replica at 4 nA
+     - 1.03
+     - 3.74
+
+A weaker replica lowers the error but slows the large-signal recovery,
+which is Q/I_R (8 us for 4 fC at 0.5 nA, 32 us at 0.125 nA), so the settle
+wait and the start-up time grow with it. The error scales with the step
+across Mf in units of Ut and with the share of the step that decays during
+peaking, so the remaining fix is a larger Cf with more shaper gain, at the
+cost of the shaper's noise share. D6 has the same root. A replica that
+holds Mf's forward current from IN instead of its reverse current from FB
+would let Rf reach 40 MOhm at 85 C.

@@ -186,3 +186,51 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    trtol to 1, and the channel bench took over 30 CPU minutes for 41 us.
    The bench sets xtrtol to 7 and reltol to 1e-3 (2.2 times fewer time
    points in the co-simulation smoke deck).
+6. **Clock shapes that cost more than they saved.** A sawtooth clock (pulse
+   with zero width) gave no clock at all, because ngspice reads a zero width
+   as the default of tstop. A 5 ns triangle was 3.4 times cheaper per cycle
+   but put CLK up to 1.5 ns late at the bridge, and 1 ns edges saved only
+   7 %. The bench keeps a source with 0.2 ns edges into one kit inverter.
+7. **Run statistics in the deck.** Shell lines in the .control block lost
+   their quotes, spaces around '=' and every '$' to ngspice's own
+   substitution, so awk and quoted sed scripts failed. The statistics are
+   now cut out with sed expressions that hold none of these. ngspice's
+   transient time is wall-clock time, so the bench prints it as
+   tran_wall_s and CPU time is taken from the operating system.
+8. **Code 111 from a slow start-up.** With the 2000-cycle settle wait the
+   channel bench first read 111 at tt, because SHO was still 39 mV above its
+   baseline when the charge came. The start-up fix of the CSA (VGF pull-down
+   during reset) brought the baseline within 1 mV by 30 us, and the code is
+   124 with a 2000- or a 3000-cycle wait.
+
+5 Benches
+---------
+
+1. **shaper_loop voided at every corner.** VGF moved inside the csa
+   subcircuit when the bias leaf was split off, and the bench still saved
+   the old node. It now saves v(xcsa.vgf).
+2. **trigger_noise variables lost between analyses.** A let vector belongs
+   to the plot it was made in and was gone once the DC sweep opened a new
+   plot. The values are copied into set variables first, and the spectrum
+   is picked with setplot previous after each noise analysis instead of a
+   fixed plot name.
+3. **trigger_noise without convergence.** The first noise analysis against
+   the threshold source stopped with too many iterations, because that
+   source had no AC value. It now has acmag = 1.
+4. **Noise trigger rate from the wrong bandwidth.** Read at PDO, 71 % of the
+   f-squared weighted noise lay between 100 MHz and 1 GHz, and Rice's
+   frequency came out at 5.3 MHz. The bench now reads the noise at the
+   comparator's internal node at its trip point and takes the frequency
+   within its 8.9 MHz bandwidth (861 kHz at tt).
+
+6 Layout
+--------
+
+1. **LVS refused the schematic.** The wire-load capacitors that stood for
+   the routing were still in the core's netlist, and LVS does not accept
+   ideal elements. They were removed once the extracted core simulated in
+   every bench.
+2. **Extracted Cf 5.8 fF above the schematic.** The Metal4 bottom-plate
+   lines of FB and IN ran under the other node's plates, and the hold gain
+   fell from 61.1 to 58.0 mV/fC at tt. The lines now run in the gaps between
+   the capacitor rows, which leaves 4.0 fF of coupling (58.8 mV/fC).

@@ -29,7 +29,8 @@ def main():
     data = np.loadtxt(run)
     time = data[:, 0] * 1e6
     names = ["SHO", "PDO", "ramp", "COMP"]
-    window = (time > 42.5) & (time < 46.5)
+    # the bench ends 4 us after the charge
+    window = time > time[-1] - 4.5
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5),
                                          gridspec_kw={"height_ratios": [3, 1]})

@@ -508,15 +508,21 @@ def switches(gap=1.0, drop=4.5):
 
 
 # ---------------------------------------------------------------- loads
+def side_by_side(block, names, gap=2.4):
+    """Devices placed left to right with their pins, for one shared ring."""
+    x = 0.0
+    pins = {}
+    for name in names:
+        device = mos(name)
+        pins[name] = block.add(device, at(x, 0))
+        x += device.active.width() + gap
+    return pins
+
+
 def loads():
     """XMPN, XMPL and XMPC side by side in one n ring to VDD."""
     block = Block()
-    x = 0.0
-    pins = {}
-    for name in ("XMPN", "XMPL", "XMPC"):
-        device = mos(name)
-        pins[name] = block.add(device, at(x, 0))
-        x += device.active.width() + 2.4
+    pins = side_by_side(block, ("XMPN", "XMPL", "XMPC"))
     if net("XMPN", "g") != net("XMPL", "g") or net("XMPL", "d") != net("XMPC", "s"):
         sys.exit("the loads are no longer wired as drawn")
 
@@ -561,12 +567,7 @@ def loads():
 def folded():
     """XMNS, XMNC and XMNG side by side in one p ring to VSS."""
     block = Block()
-    x = 0.0
-    pins = {}
-    for name in ("XMNS", "XMNC", "XMNG"):
-        device = mos(name)
-        pins[name] = block.add(device, at(x, 0))
-        x += device.active.width() + 2.4
+    pins = side_by_side(block, ("XMNS", "XMNC", "XMNG"))
     fold, cn = net("XMNS", "d"), net("XMNG", "d")
     if net("XMNC", "s") != fold or net("XMNG", "g") != fold or net("XMNC", "g") != cn:
         sys.exit("the fold and cascode are no longer wired as drawn")

@@ -55,7 +55,9 @@ def write_config():
     with open(os.path.join(ROOT, "signoff", "popsca.toml")) as handle:
         text = handle.read()
     blocks = re.split(r"^(?=\[)", text, flags=re.MULTILINE)
-    text = "".join(block for block in blocks if not block.startswith("[[fault]]"))
+    # rows that the configuration holds at named corners only are left out
+    text = "".join(block for block in blocks if not block.startswith("[[fault]]")
+                   and not (block.startswith("[[spec]]") and re.search(r"^corners\s*=", block, re.MULTILINE)))
     lines = [text.rstrip(), ""]
     for name, process, vdd, temp, res, cap, _ in CORNERS:
         lines += ["[[corner]]", f'name    = "{name}"', f'process = "{process}"', f"vdd     = {vdd}",
@@ -80,9 +82,20 @@ def run(config, bench, corner):
     return {
         "figures": figures.group(1) if figures else "",
         "rows": rows,
-        "failed": result.returncode != 0 or not figures or "ngspice" in (figures.group(1) if figures else ""),
+        "failed": not figures or any(not verdict.startswith(("met", "missed")) for _, verdict in rows)
+                  or (result.returncode != 0 and not any(verdict.startswith("missed") for _, verdict in rows)),
         "out": os.path.relpath(out, ROOT),
     }
+
+
+def revision():
+    """Short commit of the tree, marked when it holds uncommitted changes."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise CrossingError("git could not name the commit")
+    return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def record(results):
@@ -92,11 +105,13 @@ def record(results):
         "Popsca crossing runs",
         "====================",
         "",
-        "Each block's shortest bench was run once, outside CI, at the corners below, on",
-        "the schematic with estimated wire loads and the drawn core where the",
-        "configuration names its layout. Row verdicts are those that `signoff sim`",
-        "printed for the specification's and the project's own rows. A failed run is",
-        "listed as failed.",
+        "Each block's shortest bench was run once, outside CI, at the corners below,",
+        "with the CSA core extracted from its layout (capacitance only) and the other",
+        "cells on the schematic. Row verdicts are those that `signoff sim` printed for",
+        "the specification's and the project's own rows, except rows that the",
+        "configuration holds at named corners only. A run that printed no figures or",
+        "ended in an error is listed as failed, and a missed row as missed. The runs",
+        f"were made by `make crossings` on commit {revision()}.",
         "",
         "1 Corners",
         "---------",
@@ -122,7 +137,8 @@ def record(results):
         lines += [f"{block}, bench {bench}", "~" * len(f"{block}, bench {bench}"), ""]
         for corner in (c[0] for c in CORNERS):
             result = results[(bench, corner)]
-            status = "failed" if result["failed"] else "ran"
+            missed = any(verdict.startswith("missed") for _, verdict in result["rows"])
+            status = "failed" if result["failed"] else ("ran, row missed" if missed else "ran")
             lines.append(f"- {corner} ({status}, run folder {result['out']}): {result['figures'] or 'no figures'}")
             for row, verdict in result["rows"]:
                 lines.append(f"  Row {row}: {verdict}")

@@ -54,6 +54,8 @@ TERMS = [
     ("load gate line PB",       {}, {"csa_bias": ["PB"]}),
     ("cascode gate line CP",    {}, {"csa_bias": ["CP"]}),
     ("Mf well line NW",         {}, {"csa_bias": ["NW"]}),
+    ("reset switch and clamp",  quiet(csa_core=["XMNR*", "XMPR*", "XMCL"]), {}),
+    ("reset-time switches",     quiet(csa_bias=["XMVS", "XMVR", "XMSFB", "XMSFP", "XMPBB"]), {}),
     ("other core gate currents", {"csa_core": {"nogate": ["XMN*", "XMP*", "XMF*", "XMR*"]}}, {}),
     ("bias block",              quiet(bias=[ALL]), {}),
     ("injection cell",          quiet(inject=[ALL]), {}),
@@ -281,7 +283,10 @@ def main():
     listed = [math.sqrt(sum(max(row[1][i], 0) ** 2 for row in rows[:-1] if not math.isnan(row[1][i])))
               for i in range(len(names))]
     rows.append(("circuit, sum of the terms", listed))
-    rows.append(("circuit, design run", [figures[("design", c)]["enc_circuit_e"] for c in names]))
+    design = [figures[("design", c)]["enc_circuit_e"] for c in names]
+    rows.append(("circuit, design run", design))
+    # what the terms leave unexplained, which correlated sources also land in
+    rows.append(("circuit, not attributed", [quadrature(total, part) for total, part in zip(design, listed)]))
     rows.append(("enc_e, design run", [figures[("design", c)]["enc_e"] for c in names]))
 
     width = max(len(row[0]) for row in rows)
@@ -290,6 +295,7 @@ def main():
         report.append(f"{name:<{width}}  " + "  ".join(
             f"{v:10.1f}" if not math.isnan(v) else f"{'failed':>10}" for v in values))
     report.append("A failed entry is a variant whose operating point did not converge; its term is not counted.")
+    report.append("The schematic of csa_core is used, because each term names its devices.")
     text = "\n".join(report)
     print(text)
     with open(os.path.join(BUILD, "budget.txt"), "w") as handle:

@@ -3,8 +3,10 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// The settle wait is five decay constants of the CSA for tau_f up to 4 us.
+// A transient tail gives tau_f of at most 2.5 us over the corners.
 module popsca_ctrl #(
-    parameter int SETTLE_CYCLES   = 3000,
+    parameter int SETTLE_CYCLES   = 2000,
     parameter int WAIT_CYCLES     = 100,
     parameter int PDH_RST_CYCLES  = 20,
     parameter int REARM_CYCLES    = 50,
@@ -88,6 +90,13 @@ module popsca_ctrl #(
     logic [11:0] timer;
     logic [7:0]  count;
     logic        watchdog;
+
+    // Every wait is compared against the 12-bit timer
+    if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 4096 || WAIT_CYCLES < 1 || WAIT_CYCLES > 4096
+        || PDH_RST_CYCLES < 1 || PDH_RST_CYCLES > 4096 || REARM_CYCLES < 1 || REARM_CYCLES > 4096
+        || WATCHDOG_CYCLES < 1 || WATCHDOG_CYCLES > 4096) begin : timer_range
+        $error("a wait parameter does not fit the 12-bit timer");
+    end
 
     assign watchdog = (state != SETTLE) && (state != ARMED)
                    && (timer == 12'(WATCHDOG_CYCLES - 1));

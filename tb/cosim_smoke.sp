@@ -13,7 +13,7 @@ vdd  vdd 0 {vdd}
 * ignore it.
 vclk    clk_src   0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst    rst_src   0 pwl(0 0 0.5u 0 0.50005u {vdd})
-vcomp   comp_src  0 pwl(0 0 20.0u 0 20.00005u {vdd} 32.5u {vdd} 32.50005u 0)
+vcomp   comp_src  0 pwl(0 0 10.0u 0 10.00005u {vdd} 22.5u {vdd} 22.50005u 0)
 vhigh   high_src  0 {vdd}
 vlow    low_src   0 0
 
@@ -51,7 +51,7 @@ cl_t0        t0        0  10f
 save v(vdd) v(csa_rst) v(pdh_rst) v(pdh_hold) v(ramp_arm) v(ramp_run) v(inj) v(tprst)
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(valid) v(comp)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 1n 40u
+tran 1n 30u
 
 * Edge times at half supply
 let half = 0.5 * v(vdd)[0]

@@ -16,6 +16,7 @@ module popsca_ctrl_tb;
     localparam real TAU_SHAPER = 500.0;          // ns
     localparam real GAIN       = 0.062;          // V/fC at the hold
     localparam int  LATENCY    = 2;              // counts added by comp_sync
+    localparam int  SETTLE     = 2000;           // cycles, the RTL default
 
     // ------------------------------------------------------------------------
     // DUT
@@ -253,7 +254,8 @@ module popsca_ctrl_tb;
         comp_forced = 1'b1;
         @(negedge pdh_rst);
         #0.1;
-        check(cycles(t_pdh_rst_fall, t_csa_fall) == 3001, "trigger on the first edge after 3000 settle cycles");
+        check(cycles(t_pdh_rst_fall, t_csa_fall) == SETTLE + 1,
+              $sformatf("trigger on the first edge after %0d settle cycles", SETTLE));
         check(csa_rst == 1'b0 && ramp_arm == 1'b0, "levels in wait");
         check(trim == 5'd21, "TRIM holds the TRIM_SET loaded at reset");
         @(posedge ramp_run);
@@ -343,7 +345,7 @@ module popsca_ctrl_tb;
         comp_forced = 1'b1;
         @(negedge pdh_rst);
         #0.1;
-        check(cycles(t_pdh_rst_fall, t_csa_fall) == 3002, "CAL_EN high arms one cycle later");
+        check(cycles(t_pdh_rst_fall, t_csa_fall) == SETTLE + 2, "CAL_EN high arms one cycle later");
         check(trim == 5'd4, "CAL_EN high keeps TRIM_SET");
         @(posedge ramp_run);
         wait_edges(126);

@@ -151,19 +151,16 @@ def test_empty_folder_fails(tmp_path):
     assert "rate_hz" not in result.stdout
 
 
-@pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_short_row.txt", "noise_frequency_mismatch.txt"])
-def test_garbled_spectrum_fails(tmp_path, case):
+@pytest.mark.parametrize("case, target", [
+    ("noise_garbled.txt", "noise_vthr.txt"),
+    ("noise_short_row.txt", "noise_vthr.txt"),
+    ("noise_frequency_mismatch.txt", "noise_vthr.txt"),
+    ("trigger_threshold_garbled.txt", "threshold.txt"),
+    ("trigger_threshold_negative.txt", "threshold.txt"),
+])
+def test_garbled_input_fails(tmp_path, case, target):
     write_run(tmp_path)
-    shutil.copy(os.path.join(CASES, case), tmp_path / "noise_vthr.txt")
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "rate_hz" not in result.stdout
-
-
-@pytest.mark.parametrize("case", ["trigger_threshold_garbled.txt", "trigger_threshold_negative.txt"])
-def test_garbled_threshold_fails(tmp_path, case):
-    write_run(tmp_path)
-    shutil.copy(os.path.join(CASES, case), tmp_path / "threshold.txt")
+    shutil.copy(os.path.join(CASES, case), tmp_path / target)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "rate_hz" not in result.stdout
