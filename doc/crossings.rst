@@ -9,7 +9,7 @@ cells on the schematic. Row verdicts are those that `signoff sim` printed for
 the specification's and the project's own rows, except rows that the
 configuration holds at named corners only. A run that printed no figures or
 ended in an error is listed as failed, and a missed row as missed. The runs
-were made by `make crossings` on commit 345740b.
+were made by `make crossings` on commit a1a255b.
 
 1 Corners
 ---------
@@ -64,21 +64,21 @@ The figures each bench printed, and each row's verdict, are listed by bench.
 bias and csa, bench csa_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/csa_loop.slow_hot_low): mf_vg=0.42588, mf_vsg=0.26517, mf_vds=0.029881, in_vsg=0.38895, out_v=0.66116, csa_ua=431.5, rf_static_mohm=29.881, rfb_kohm_reset=1031.2, pm_deg_reset=76.897, ugf_mhz_reset=9.7945, loop_gain_db_reset=76.677, rfb_kohm_armed=19170, pm_deg_armed=72.678, ugf_mhz_armed=18.187, loop_gain_db_armed=73.806, pm_deg=72.678, ugf_mhz=18.187, loop_gain_db=73.806, rf_mohm=19.169, outbase=0.66116, outfirst=0.6582, tlevel=4.5307e-06, tail_mv=2.9576, tauf_us=2.0307
+- slow_hot_low (ran, run folder build/crossings/runs/csa_loop.slow_hot_low): mf_vg=0.42588, mf_vsg=0.26517, mf_vds=0.029882, in_vsg=0.38895, out_v=0.66116, csa_ua=431.5, rf_static_mohm=29.882, rfb_kohm_reset=1031.2, pm_deg_reset=76.897, ugf_mhz_reset=9.7945, loop_gain_db_reset=76.677, rfb_kohm_armed=19169, pm_deg_armed=72.678, ugf_mhz_armed=18.187, loop_gain_db_armed=73.807, pm_deg=72.678, ugf_mhz=18.187, loop_gain_db=73.807, rf_mohm=19.169, outbase=0.66116, outfirst=0.6582, tlevel=4.5291e-06, tail_mv=2.9571, tauf_us=2.029
   Row csa_phase_margin: met on the schematic: 72.678 deg (at least 55) at slow_hot_low
-  Row tauf: met on the schematic: 2.03066 us (at most 7) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/csa_loop.fast_cold_high): mf_vg=0.66878, mf_vsg=0.27761, mf_vds=0.01817, in_vsg=0.37361, out_v=0.92822, csa_ua=442.09, rf_static_mohm=18.17, rfb_kohm_reset=449.91, pm_deg_reset=67.879, ugf_mhz_reset=14.498, loop_gain_db_reset=83.197, rfb_kohm_armed=11997, pm_deg_armed=63.477, ugf_mhz_armed=27.088, loop_gain_db_armed=82.753, pm_deg=63.477, ugf_mhz=27.088, loop_gain_db=82.753, rf_mohm=11.997, outbase=0.92823, outfirst=0.92648, tlevel=3.531e-06, tail_mv=1.7457, tauf_us=1.031
+  Row tauf: met on the schematic: 2.02905 us (at most 7) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/csa_loop.fast_cold_high): mf_vg=0.66878, mf_vsg=0.27761, mf_vds=0.01817, in_vsg=0.37361, out_v=0.92822, csa_ua=442.09, rf_static_mohm=18.17, rfb_kohm_reset=449.91, pm_deg_reset=67.879, ugf_mhz_reset=14.498, loop_gain_db_reset=83.197, rfb_kohm_armed=11997, pm_deg_armed=63.477, ugf_mhz_armed=27.088, loop_gain_db_armed=82.753, pm_deg=63.477, ugf_mhz=27.088, loop_gain_db=82.753, rf_mohm=11.997, outbase=0.92823, outfirst=0.92648, tlevel=3.529e-06, tail_mv=1.7441, tauf_us=1.029
   Row csa_phase_margin: met on the schematic: 63.477 deg (at least 55) at fast_cold_high
-  Row tauf: met on the schematic: 1.031 us (at most 7) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/csa_loop.fast_hot_low): mf_vg=0.62113, mf_vsg=0.17073, mf_vds=0.023047, in_vsg=0.28813, out_v=0.76882, csa_ua=426.78, rf_static_mohm=23.047, rfb_kohm_reset=748.7, pm_deg_reset=69.762, ugf_mhz_reset=7.1375, loop_gain_db_reset=57.57, rfb_kohm_armed=16386, pm_deg_armed=72.339, ugf_mhz_armed=12.7, loop_gain_db_armed=48.567, pm_deg=69.762, ugf_mhz=12.7, loop_gain_db=48.567, rf_mohm=16.386, outbase=0.76882, outfirst=0.76644, tlevel=4.053e-06, tail_mv=2.3812, tauf_us=1.553
+  Row tauf: met on the schematic: 1.02903 us (at most 7) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/csa_loop.fast_hot_low): mf_vg=0.62113, mf_vsg=0.17073, mf_vds=0.023048, in_vsg=0.28813, out_v=0.76882, csa_ua=426.78, rf_static_mohm=23.048, rfb_kohm_reset=748.7, pm_deg_reset=69.762, ugf_mhz_reset=7.1375, loop_gain_db_reset=57.57, rfb_kohm_armed=16386, pm_deg_armed=72.339, ugf_mhz_armed=12.7, loop_gain_db_armed=48.567, pm_deg=69.762, ugf_mhz=12.7, loop_gain_db=48.567, rf_mohm=16.386, outbase=0.76882, outfirst=0.76644, tlevel=4.0513e-06, tail_mv=2.3805, tauf_us=1.5513
   Row csa_phase_margin: met on the schematic: 69.7621 deg (at least 55) at fast_hot_low
-  Row tauf: met on the schematic: 1.55303 us (at most 7) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/csa_loop.slow_cold_bcs): mf_vg=0.23605, mf_vsg=0.37315, mf_vds=0.021938, in_vsg=0.4708, out_v=0.58726, csa_ua=439.34, rf_static_mohm=21.938, rfb_kohm_reset=741.49, pm_deg_reset=74.539, ugf_mhz_reset=13.649, loop_gain_db_reset=80.731, rfb_kohm_armed=13630, pm_deg_armed=68.213, ugf_mhz_armed=24.875, loop_gain_db_armed=82.681, pm_deg=68.213, ugf_mhz=24.875, loop_gain_db=82.681, rf_mohm=13.63, outbase=0.58726, outfirst=0.58498, tlevel=3.6273e-06, tail_mv=2.2767, tauf_us=1.1274
+  Row tauf: met on the schematic: 1.55129 us (at most 7) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/csa_loop.slow_cold_bcs): mf_vg=0.23605, mf_vsg=0.37315, mf_vds=0.021938, in_vsg=0.4708, out_v=0.58726, csa_ua=439.34, rf_static_mohm=21.938, rfb_kohm_reset=741.49, pm_deg_reset=74.539, ugf_mhz_reset=13.649, loop_gain_db_reset=80.731, rfb_kohm_armed=13630, pm_deg_armed=68.213, ugf_mhz_armed=24.875, loop_gain_db_armed=82.681, pm_deg=68.213, ugf_mhz=24.875, loop_gain_db=82.681, rf_mohm=13.63, outbase=0.58726, outfirst=0.58498, tlevel=3.625e-06, tail_mv=2.2749, tauf_us=1.125
   Row csa_phase_margin: met on the schematic: 68.2128 deg (at least 55) at slow_cold_bcs
-  Row tauf: met on the schematic: 1.12735 us (at most 7) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/csa_loop.fast_hot_wcs): mf_vg=0.87111, mf_vsg=0.16134, mf_vds=0.013443, in_vsg=0.28755, out_v=1.019, csa_ua=438.06, rf_static_mohm=13.443, rfb_kohm_reset=653.28, pm_deg_reset=68.245, ugf_mhz_reset=7.3466, loop_gain_db_reset=55.626, rfb_kohm_armed=19924, pm_deg_armed=73.223, ugf_mhz_armed=11.985, loop_gain_db_armed=44.163, pm_deg=68.245, ugf_mhz=11.985, loop_gain_db=44.163, rf_mohm=19.924, outbase=1.019, outfirst=1.0166, tlevel=4.6278e-06, tail_mv=2.414, tauf_us=2.1278
+  Row tauf: met on the schematic: 1.12496 us (at most 7) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/csa_loop.fast_hot_wcs): mf_vg=0.87111, mf_vsg=0.16134, mf_vds=0.013442, in_vsg=0.28755, out_v=1.019, csa_ua=438.06, rf_static_mohm=13.442, rfb_kohm_reset=653.28, pm_deg_reset=68.245, ugf_mhz_reset=7.3466, loop_gain_db_reset=55.626, rfb_kohm_armed=19925, pm_deg_armed=73.223, ugf_mhz_armed=11.985, loop_gain_db_armed=44.163, pm_deg=68.245, ugf_mhz=11.985, loop_gain_db=44.163, rf_mohm=19.925, outbase=1.019, outfirst=1.0166, tlevel=4.6298e-06, tail_mv=2.414, tauf_us=2.1298
   Row csa_phase_margin: met on the schematic: 68.2454 deg (at least 55) at fast_hot_wcs
-  Row tauf: met on the schematic: 2.12784 us (at most 7) at fast_hot_wcs
+  Row tauf: met on the schematic: 2.12981 us (at most 7) at fast_hot_wcs
 
 csa booster, bench csa_boost_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -97,16 +97,16 @@ csa booster, bench csa_boost_loop
 start-up, bench startup
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/startup.slow_hot_low): vgfrelease=0.35672, outend=0.66115, outlow=0.65702, outhigh=0.69189, out_dip_mv=4.1283, out_rise_mv=30.737, vgfend=0.42586, shoend=0.34979, vgfearly=0.42588, shoearly=0.34978, vgf_creep_mv=0.0207, sho_creep_mv=0.0032, vgf_settle_us=25.147, sho_settle_us=34.647, settled=1, settle_us=34.647
-  Row startup: met on the schematic: 34.6472 us (at most 50) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/startup.fast_cold_high): vgfrelease=0.61651, outend=0.92824, outlow=0.82233, outhigh=0.95126, out_dip_mv=105.91, out_rise_mv=23.026, vgfend=0.66879, shoend=0.34971, vgfearly=0.66879, shoearly=0.34971, vgf_creep_mv=0.0002, sho_creep_mv=0.0014, vgf_settle_us=24.009, sho_settle_us=29.647, settled=1, settle_us=29.647
-  Row startup: met on the schematic: 29.6474 us (at most 50) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/startup.fast_hot_low): vgfrelease=0.55393, outend=0.76883, outlow=0.69612, outhigh=0.79525, out_dip_mv=72.719, out_rise_mv=26.421, vgfend=0.62115, shoend=0.34958, vgfearly=0.62115, shoearly=0.34957, vgf_creep_mv=0.0003, sho_creep_mv=0.0072, vgf_settle_us=25.099, sho_settle_us=33.752, settled=1, settle_us=33.752
-  Row startup: met on the schematic: 33.7518 us (at most 50) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/startup.slow_cold_bcs): vgfrelease=0.18504, outend=0.58725, outlow=0.58451, outhigh=0.6087, out_dip_mv=2.7462, out_rise_mv=21.45, vgfend=0.23605, shoend=0.34989, vgfearly=0.23605, shoearly=0.34989, vgf_creep_mv=0.0083, sho_creep_mv=0.0001, vgf_settle_us=31.026, sho_settle_us=34.526, settled=1, settle_us=34.526
-  Row startup: met on the schematic: 34.5258 us (at most 50) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/startup.fast_hot_wcs): vgfrelease=0.79608, outend=1.019, outlow=0.88739, outhigh=1.0409, out_dip_mv=131.58, out_rise_mv=21.923, vgfend=0.87107, shoend=0.34954, vgfearly=0.87107, shoearly=0.34954, vgf_creep_mv=0.0001, sho_creep_mv=0.0009, vgf_settle_us=26.287, sho_settle_us=28.979, settled=1, settle_us=28.979
-  Row startup: met on the schematic: 28.9792 us (at most 50) at fast_hot_wcs
+- slow_hot_low (ran, run folder build/crossings/runs/startup.slow_hot_low): vgfrelease=0.35671, outend=0.66115, outlow=0.65702, outhigh=0.69189, out_dip_mv=4.1302, out_rise_mv=30.735, vgfend=0.42586, shoend=0.34978, vgfearly=0.42588, shoearly=0.34978, vgf_creep_mv=0.0205, sho_creep_mv=0, vgf_settle_us=25.145, sho_settle_us=34.645, settled=1, settle_us=34.645
+  Row startup: met on the schematic: 34.6452 us (at most 50) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/startup.fast_cold_high): vgfrelease=0.61651, outend=0.92823, outlow=0.82232, outhigh=0.95126, out_dip_mv=105.91, out_rise_mv=23.028, vgfend=0.66879, shoend=0.34972, vgfearly=0.66879, shoearly=0.34971, vgf_creep_mv=0.0006, sho_creep_mv=0.0118, vgf_settle_us=24.004, sho_settle_us=29.644, settled=1, settle_us=29.644
+  Row startup: met on the schematic: 29.6437 us (at most 50) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/startup.fast_hot_low): vgfrelease=0.55393, outend=0.76884, outlow=0.69612, outhigh=0.79525, out_dip_mv=72.72, out_rise_mv=26.419, vgfend=0.62115, shoend=0.34958, vgfearly=0.62115, shoearly=0.34958, vgf_creep_mv=0.0004, sho_creep_mv=0.0012, vgf_settle_us=25.107, sho_settle_us=33.764, settled=1, settle_us=33.764
+  Row startup: met on the schematic: 33.7644 us (at most 50) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/startup.slow_cold_bcs): vgfrelease=0.18504, outend=0.58725, outlow=0.58451, outhigh=0.6087, out_dip_mv=2.7446, out_rise_mv=21.45, vgfend=0.23605, shoend=0.34989, vgfearly=0.23605, shoearly=0.34989, vgf_creep_mv=0.0085, sho_creep_mv=0.0022, vgf_settle_us=30.814, sho_settle_us=34.315, settled=1, settle_us=34.315
+  Row startup: met on the schematic: 34.3145 us (at most 50) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/startup.fast_hot_wcs): vgfrelease=0.79608, outend=1.019, outlow=0.88739, outhigh=1.0409, out_dip_mv=131.58, out_rise_mv=21.925, vgfend=0.87107, shoend=0.34954, vgfearly=0.87107, shoearly=0.34954, vgf_creep_mv=0.0003, sho_creep_mv=0, vgf_settle_us=26.294, sho_settle_us=28.986, settled=1, settle_us=28.986
+  Row startup: met on the schematic: 28.9861 us (at most 50) at fast_hot_wcs
 
 shaper, bench shaper_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -125,16 +125,16 @@ shaper, bench shaper_loop
 front end, bench peaking
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/peaking.slow_hot_low): tpk=1.4997e-06, shob=0.34975, shop=0.57997, pdob=0.35337, pdop=0.58336, outb=0.66116, out1=0.62401, out2=0.62493, icref=-1.0001e-07, tpeak_ns=499.68, csa_step_ratio=0.94064, hold_mv_per_fc=57.499, shaper_mv_per_fc=57.557
-  Row peaking_time: met on the schematic: 499.675 ns (at least 375, at most 625) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/peaking.fast_cold_high): tpk=1.4453e-06, shob=0.34961, shop=0.58638, pdob=0.35477, pdop=0.59099, outb=0.92822, out1=0.89087, out2=0.8928, icref=-9.9962e-08, tpeak_ns=445.27, csa_step_ratio=0.95843, hold_mv_per_fc=59.054, shaper_mv_per_fc=59.192
-  Row peaking_time: met on the schematic: 445.272 ns (at least 375, at most 625) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/peaking.fast_hot_low): tpk=1.4801e-06, shob=0.34952, shop=0.57662, pdob=0.35346, pdop=0.58056, outb=0.76882, out1=0.73174, out2=0.73317, icref=-1.0001e-07, tpeak_ns=480.07, csa_step_ratio=0.9456, hold_mv_per_fc=56.773, shaper_mv_per_fc=56.775
-  Row peaking_time: met on the schematic: 480.069 ns (at least 375, at most 625) at fast_hot_low
+- slow_hot_low (ran, run folder build/crossings/runs/peaking.slow_hot_low): tpk=1.4997e-06, shob=0.34974, shop=0.57997, pdob=0.35336, pdop=0.58335, outb=0.66116, out1=0.62401, out2=0.62493, icref=-1.0001e-07, tpeak_ns=499.68, csa_step_ratio=0.94064, hold_mv_per_fc=57.498, shaper_mv_per_fc=57.557
+  Row peaking_time: met on the schematic: 499.677 ns (at least 375, at most 625) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/peaking.fast_cold_high): tpk=1.4453e-06, shob=0.34962, shop=0.58639, pdob=0.35478, pdop=0.59099, outb=0.92822, out1=0.89087, out2=0.8928, icref=-9.9962e-08, tpeak_ns=445.27, csa_step_ratio=0.95843, hold_mv_per_fc=59.054, shaper_mv_per_fc=59.191
+  Row peaking_time: met on the schematic: 445.271 ns (at least 375, at most 625) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/peaking.fast_hot_low): tpk=1.4801e-06, shob=0.34952, shop=0.57662, pdob=0.35346, pdop=0.58056, outb=0.76882, out1=0.73173, out2=0.73317, icref=-1.0001e-07, tpeak_ns=480.07, csa_step_ratio=0.9456, hold_mv_per_fc=56.773, shaper_mv_per_fc=56.774
+  Row peaking_time: met on the schematic: 480.067 ns (at least 375, at most 625) at fast_hot_low
 - slow_cold_bcs (ran, run folder build/crossings/runs/peaking.slow_cold_bcs): tpk=1.389e-06, shob=0.34984, shop=0.61208, pdob=0.35461, pdop=0.61628, outb=0.58726, out1=0.54645, out2=0.54798, icref=-9.0149e-08, tpeak_ns=389.03, csa_step_ratio=0.93759, hold_mv_per_fc=65.416, shaper_mv_per_fc=65.56
-  Row peaking_time: met on the schematic: 389.03 ns (at least 375, at most 625) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/peaking.fast_hot_wcs): tpk=1.5628e-06, shob=0.34948, shop=0.55647, pdob=0.35426, pdop=0.56157, outb=1.019, out1=0.98511, out2=0.98625, icref=-1.0982e-07, tpeak_ns=562.85, csa_step_ratio=0.94661, hold_mv_per_fc=51.826, shaper_mv_per_fc=51.748
-  Row peaking_time: met on the schematic: 562.845 ns (at least 375, at most 625) at fast_hot_wcs
+  Row peaking_time: met on the schematic: 389.027 ns (at least 375, at most 625) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/peaking.fast_hot_wcs): tpk=1.5629e-06, shob=0.34948, shop=0.55647, pdob=0.35426, pdop=0.56157, outb=1.019, out1=0.98511, out2=0.98625, icref=-1.0982e-07, tpeak_ns=562.85, csa_step_ratio=0.94663, hold_mv_per_fc=51.826, shaper_mv_per_fc=51.748
+  Row peaking_time: met on the schematic: 562.852 ns (at least 375, at most 625) at fast_hot_wcs
 
 pdh, bench pdh_loop
 ~~~~~~~~~~~~~~~~~~~
@@ -153,25 +153,25 @@ pdh, bench pdh_loop
 pdh, bench pdh_hold
 ~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/pdh_hold.slow_hot_low): shopk1=0.37809, pdoh1=0.38216, pdoe1=0.38214, hold_error_mv_1=4.0664, droop_mv_1=0.02, shopk2=0.58097, pdoh2=0.583, pdoe2=0.58272, hold_error_mv_2=2.0304, droop_mv_2=0.279, shopk3=0.78841, pdoh3=0.79092, pdoe3=0.79045, hold_error_mv_3=2.5127, droop_mv_3=0.4735
-- fast_cold_high (ran, run folder build/crossings/runs/pdh_hold.fast_cold_high): shopk1=0.37803, pdoh1=0.38254, pdoe1=0.38263, hold_error_mv_1=4.5125, droop_mv_1=-0.0856, shopk2=0.58749, pdoh2=0.59028, pdoe2=0.59022, hold_error_mv_2=2.7958, droop_mv_2=0.0578, shopk3=0.80869, pdoh3=0.81115, pdoe3=0.81082, hold_error_mv_3=2.454, droop_mv_3=0.3254
-- fast_hot_low (ran, run folder build/crossings/runs/pdh_hold.fast_hot_low): shopk1=0.37721, pdoh1=0.38329, pdoe1=0.38361, hold_error_mv_1=6.0799, droop_mv_1=-0.3171, shopk2=0.57764, pdoh2=0.58018, pdoe2=0.58025, hold_error_mv_2=2.5304, droop_mv_2=-0.0796, shopk3=0.78581, pdoh3=0.78884, pdoe3=0.7887, hold_error_mv_3=3.0304, droop_mv_3=0.1384
-- slow_cold_bcs (ran, run folder build/crossings/runs/pdh_hold.slow_cold_bcs): shopk1=0.38172, pdoh1=0.38578, pdoe1=0.38584, hold_error_mv_1=4.056, droop_mv_1=-0.0607, shopk2=0.61329, pdoh2=0.61594, pdoe2=0.61582, hold_error_mv_2=2.6429, droop_mv_2=0.1182, shopk3=0.85151, pdoh3=0.85455, pdoe3=0.8543, hold_error_mv_3=3.0393, droop_mv_3=0.2501
-- fast_hot_wcs (ran, run folder build/crossings/runs/pdh_hold.fast_hot_wcs): shopk1=0.37468, pdoh1=0.38214, pdoe1=0.38241, hold_error_mv_1=7.4595, droop_mv_1=-0.2651, shopk2=0.55733, pdoh2=0.56141, pdoe2=0.56128, hold_error_mv_2=4.0817, droop_mv_2=0.1326, shopk3=0.7483, pdoh3=0.7515, pdoe3=0.75123, hold_error_mv_3=3.1959, droop_mv_3=0.2735
+- slow_hot_low (ran, run folder build/crossings/runs/pdh_hold.slow_hot_low): shopk1=0.37809, pdoh1=0.38216, pdoe1=0.38214, hold_error_mv_1=4.0663, droop_mv_1=0.02, shopk2=0.58097, pdoh2=0.583, pdoe2=0.58273, hold_error_mv_2=2.0305, droop_mv_2=0.2791, shopk3=0.78839, pdoh3=0.7909, pdoe3=0.79043, hold_error_mv_3=2.5126, droop_mv_3=0.4734
+- fast_cold_high (ran, run folder build/crossings/runs/pdh_hold.fast_cold_high): shopk1=0.37801, pdoh1=0.38253, pdoe1=0.38261, hold_error_mv_1=4.5131, droop_mv_1=-0.0854, shopk2=0.58749, pdoh2=0.5903, pdoe2=0.59024, hold_error_mv_2=2.8026, droop_mv_2=0.0579, shopk3=0.80872, pdoh3=0.81117, pdoe3=0.81084, hold_error_mv_3=2.4545, droop_mv_3=0.3256
+- fast_hot_low (ran, run folder build/crossings/runs/pdh_hold.fast_hot_low): shopk1=0.37721, pdoh1=0.38329, pdoe1=0.38361, hold_error_mv_1=6.0792, droop_mv_1=-0.3171, shopk2=0.57765, pdoh2=0.58018, pdoe2=0.58026, hold_error_mv_2=2.5304, droop_mv_2=-0.0796, shopk3=0.78581, pdoh3=0.78884, pdoe3=0.7887, hold_error_mv_3=3.0305, droop_mv_3=0.1385
+- slow_cold_bcs (ran, run folder build/crossings/runs/pdh_hold.slow_cold_bcs): shopk1=0.38172, pdoh1=0.38578, pdoe1=0.38584, hold_error_mv_1=4.0556, droop_mv_1=-0.0607, shopk2=0.61329, pdoh2=0.61593, pdoe2=0.61582, hold_error_mv_2=2.6429, droop_mv_2=0.1182, shopk3=0.85149, pdoh3=0.85453, pdoe3=0.85428, hold_error_mv_3=3.0393, droop_mv_3=0.2499
+- fast_hot_wcs (ran, run folder build/crossings/runs/pdh_hold.fast_hot_wcs): shopk1=0.37468, pdoh1=0.38214, pdoe1=0.3824, hold_error_mv_1=7.4603, droop_mv_1=-0.2649, shopk2=0.55731, pdoh2=0.56139, pdoe2=0.56126, hold_error_mv_2=4.0814, droop_mv_2=0.1326, shopk3=0.7483, pdoh3=0.75149, pdoe3=0.75122, hold_error_mv_3=3.1936, droop_mv_3=0.2735
 
 inject, bench inject
 ~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/inject.slow_hot_low): refb=0.34974, refp=0.58093, injb=0.34988, injp=0.58276, tpb=0.60035, tpp=0.64022, charge_fc=4.0292, charge_error_pct=0.73071, plate_step_mv=39.873
-  Row inject_charge: met on the schematic: 4.02923 fC (at least 3.92, at most 4.08) at slow_hot_low
-- fast_cold_high (ran, row missed, run folder build/crossings/runs/inject.fast_cold_high): refb=0.34964, refp=0.58743, injb=0.3498, injp=0.59433, tpb=0.60023, tpp=0.64103, charge_fc=4.1134, charge_error_pct=2.8346, plate_step_mv=40.805
-  Row inject_charge: missed on the schematic: 4.11339 fC (at least 3.92, at most 4.08) at fast_cold_high
-- fast_hot_low (ran, row missed, run folder build/crossings/runs/inject.fast_hot_low): refb=0.34952, refp=0.57568, injb=0.3497, injp=0.58216, tpb=0.60035, tpp=0.64072, charge_fc=4.1113, charge_error_pct=2.7821, plate_step_mv=40.362
-  Row inject_charge: missed on the schematic: 4.11128 fC (at least 3.92, at most 4.08) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/inject.slow_cold_bcs): refb=0.34983, refp=0.61318, injb=0.34993, injp=0.61156, tpb=0.60031, tpp=0.64398, charge_fc=3.9738, charge_error_pct=-0.65562, plate_step_mv=43.674
-  Row inject_charge: met on the schematic: 3.97378 fC (at least 3.92, at most 4.08) at slow_cold_bcs
-- fast_hot_wcs (ran, row missed, run folder build/crossings/runs/inject.fast_hot_wcs): refb=0.34948, refp=0.55734, injb=0.34982, injp=0.56468, tpb=0.60027, tpp=0.63756, charge_fc=4.1346, charge_error_pct=3.3653, plate_step_mv=37.291
-  Row inject_charge: missed on the schematic: 4.13461 fC (at least 3.92, at most 4.08) at fast_hot_wcs
+- slow_hot_low (ran, run folder build/crossings/runs/inject.slow_hot_low): refb=0.34975, refp=0.58093, injb=0.34988, injp=0.58062, tpb=0.60035, tpp=0.63986, charge_fc=3.9924, charge_error_pct=-0.1905, plate_step_mv=39.514
+  Row inject_charge: met on the schematic: 3.99238 fC (at least 3.92, at most 4.08) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/inject.fast_cold_high): refb=0.34962, refp=0.5874, injb=0.3498, injp=0.59138, tpb=0.60023, tpp=0.64055, charge_fc=4.0639, charge_error_pct=1.598, plate_step_mv=40.329
+  Row inject_charge: met on the schematic: 4.06392 fC (at least 3.92, at most 4.08) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/inject.fast_hot_low): refb=0.34952, refp=0.57569, injb=0.3497, injp=0.57959, tpb=0.60035, tpp=0.64028, charge_fc=4.0659, charge_error_pct=1.6483, plate_step_mv=39.929
+  Row inject_charge: met on the schematic: 4.06593 fC (at least 3.92, at most 4.08) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/inject.slow_cold_bcs): refb=0.34984, refp=0.61319, injb=0.34992, injp=0.61006, tpb=0.60031, tpp=0.64374, charge_fc=3.9513, charge_error_pct=-1.2173, plate_step_mv=43.431
+  Row inject_charge: met on the schematic: 3.95131 fC (at least 3.92, at most 4.08) at slow_cold_bcs
+- fast_hot_wcs (ran, row missed, run folder build/crossings/runs/inject.fast_hot_wcs): refb=0.34948, refp=0.55734, injb=0.34982, injp=0.56244, tpb=0.60027, tpp=0.63718, charge_fc=4.0916, charge_error_pct=2.2903, plate_step_mv=36.915
+  Row inject_charge: missed on the schematic: 4.09161 fC (at least 3.92, at most 4.08) at fast_hot_wcs
 
 ramp, bench ramp
 ~~~~~~~~~~~~~~~~

@@ -158,8 +158,10 @@ def main():
                 for _, bench in BENCHES for corner in CORNERS}
         results = {key: job.result() for key, job in jobs.items()}
 
+    # the record names the commit, so it is made before its file is opened
+    text = record(results)
     with open(arguments.out, "w") as handle:
-        handle.write(record(results))
+        handle.write(text)
     failed = [key for key, result in results.items() if result["failed"]]
     missed = [(key, row) for key, result in results.items() for row, verdict in result["rows"]
               if verdict.startswith("missed")]
