@@ -24,6 +24,9 @@ isig  0   in  pwl(0 0 1u 0 1.002u 2u 1.004u 0)
 
 .control
 save v(sho) v(tp)
+* Trapezoidal integration takes the charge of the 2 ns current pulse exactly
+* at its breakpoints. With gear one of nine charges read 0.8 % low.
+option method=trap
 tran 2n 28u
 meas tran refb find v(sho) at=0.99u
 meas tran refp max v(sho) from=1u to=3u

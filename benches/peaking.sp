@@ -29,6 +29,9 @@ vcref cref 0 pwl(0 0 5u 5)
 
 .control
 save v(out) v(sho) v(pdo) i(vcref)
+* Trapezoidal integration takes the charge of the 2 ns current pulse exactly
+* at its breakpoints. With gear one of nine charges read 0.8 % low.
+option method=trap
 tran 1n 4u
 let dsho = deriv(v(sho))
 meas tran tpk when dsho=0 fall=1 from=1.05u

@@ -37,6 +37,9 @@ isig  0 in pwl(0 0
 
 .control
 save pdo sho
+* Trapezoidal integration takes the charge of the 2 ns current pulse exactly
+* at its breakpoints. With gear one of nine charges read 0.8 % low.
+option method=trap
 tran 10n $&tstop 0 10n
 
 * ---------------------------------------------------------------- baseline

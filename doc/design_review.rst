@@ -239,7 +239,7 @@ table of the README, on the extracted CSA core unless marked schematic.
      - Nine charges from 0.5 to 7.5 fC in one run; the curve goes to the
        model.
      - frontend_linearity at every corner, own row at most 0.5 LSB
-     - pending; about 2.2 to 2.4 LSB, see section 3
+     - pending; 2.2 to 2.6 LSB, see section 3
    * - D9
      - The idle bench could not fail from noise.
      - serious
@@ -261,7 +261,7 @@ table of the README, on the extracted CSA core unless marked schematic.
 D8 is the largest open finding. Mf's restoring current saturates for large
 steps, so the CSA output decays less during the 500 ns peaking for a large
 charge than for a small one, and the hold amplitude bows by about 2.2 LSB
-against the endpoint line. The attempts recorded at tt on the schematic
+against the endpoint line (2.6 LSB at fast_hot). The attempts recorded at tt on the schematic
 are listed in the following table.
 
 .. list-table::

@@ -222,6 +222,14 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    frequency came out at 5.3 MHz. The bench now reads the noise at the
    comparator's internal node at its trip point and takes the frequency
    within its 8.9 MHz bandwidth (861 kHz at tt).
+5. **One charge of nine read low.** In one CI run the 4.875 fC charge of
+   frontend_linearity read 2.3 mV low at tt (3.08 LSB against 2.19 for its
+   neighbours' curve), and slow_cold read 2.34 against 2.17 LSB. With gear
+   integration the charge of the 2 ns current triangle was not taken
+   exactly, and a change elsewhere in the netlist moved the time steps. The
+   benches that read a charge amplitude (frontend_linearity, settle,
+   peaking, inject) now integrate with the trapezoidal rule, which takes a
+   piecewise-linear current exactly at its breakpoints.
 
 6 Layout
 --------
