@@ -176,7 +176,7 @@ table of the README, on the extracted CSA core unless marked schematic.
        degenerated fold sink and loads, NMOS triode filters on SG and PB,
        Mf as 2u/10u units with a replica of sixteen units.
      - enc at every corner; `make noise-budget`
-     - met; 276 e at fast_hot against an aim of 260 e
+     - met; 281 e at fast_hot against an aim of 260 e
    * - D2
      - ngspice's per-device noise summary misreports the kit's OSDI
        devices.
@@ -225,7 +225,7 @@ table of the README, on the extracted CSA core unless marked schematic.
        85 C with 1 nA of leakage.
      - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
        fast_hot); enc at every corner
-     - pending; 21.6 MOhm at fast_hot, Mf term 142 e (schematic budget)
+     - pending; 19.8 MOhm at fast_hot, Mf term 149 e (schematic budget)
    * - D7
      - Start-up did not settle at slow_cold and fast_hot.
      - serious

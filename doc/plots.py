@@ -42,7 +42,7 @@ def main():
     bottom.set_xlabel("time (us)")
     top.legend(loc="upper right")
     bottom.legend(loc="upper right")
-    top.set_title("4 fC conversion at tt, trim 16 (schematic, channel_mid_trim)")
+    top.set_title("4 fC conversion at tt, trim 16 (extracted CSA core, channel_mid_trim)")
     top.grid(alpha=0.3)
     bottom.grid(alpha=0.3)
     figure.tight_layout()

@@ -36,15 +36,15 @@ TAU     = 500e-9        # CR-RC peaking time
 C_DET   = 5.0e-12       # detector 3 pF plus 2 pF wiring
 C_F     = 0.1e-12
 I_LEAK  = 1e-9
-R_F     = 22e6          # Mf at tt, from the csa_loop bench
-I_DRAIN = 328e-6        # CSA input current at tt
+R_F     = 15.5e6        # small-signal Rf at tt, from the csa_loop bench
+I_DRAIN = 335e-6        # fold sink 350 uA less the 15 uA cascode branch
 FINGER  = 10e-6
 SIG_HZ  = 1e3           # PSP reports the induced gate noise at 1 kHz
 
-CHOSEN_LENGTH = 0.5e-6
-CHOSEN_WIDTH  = 640e-6
+CHOSEN_LENGTH = 0.3e-6
+CHOSEN_WIDTH  = 1040e-6
 
-WIDTHS_UM = [20, 40, 60, 80, 100, 150, 200, 300, 400, 640, 800, 1200, 1600, 2400]
+WIDTHS_UM = [20, 40, 60, 80, 100, 150, 200, 300, 400, 640, 800, 1040, 1200, 1600, 2400]
 FIELDS    = ["gm", "cgg", "gds", "sid", "sig", "cigid", "sfl", "vgs"]
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
