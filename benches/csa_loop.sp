@@ -78,12 +78,18 @@ foreach closed 1 0
   end
 
 * ---------------------------------------------------------------- feedback resistance
-* Mf, with the reset switch beside it when closed, at 10 Hz
+* Mf, with the reset switch beside it when closed. Unit current into IN at
+* 10 Hz, loop closed. The real part of the feedback admittance leaves Cf
+* out, and the armed value is the small-signal Rf.
   alter irf acmag = 1
   ac lin 1 10 10
   let rfb = 1/real(1/(v(in) - v(fb)))/1e3
   alter irf acmag = 0
   echo "rfb_kohm_$tag = $&rfb"
+  if $closed < 1
+    let rfarmed = rfb/1e3
+    set rfarmed = $&rfarmed
+  end
 
 * ---------------------------------------------------------------- voltage injection
   alter iinj acmag = 0
@@ -134,17 +140,7 @@ end
 echo "pm_deg = $pmworst"
 echo "ugf_mhz = $&ugf"
 echo "loop_gain_db = $&gain_db"
-
-* ---------------------------------------------------------------- small-signal Rf
-* Unit current into IN at 10 Hz, loop closed. The real part of the
-* feedback admittance leaves Cf out.
-alter iinj acmag = 0
-alter irf acmag = 1
-ac lin 1 10 10
-let yf = 1/(v(in) - v(fb))
-let rf = 1/real(yf)/1e6
-echo "rf_mohm = $&rf"
-alter irf acmag = 0
+echo "rf_mohm = $rfarmed"
 
 * ---------------------------------------------------------------- decay tail
 * OUT falls by Q/Cf and returns through Rf. The deviation is read 1.5 us
