@@ -21,7 +21,7 @@ The drawn CSA core is shown below (166.7 um by 93.4 um, 15567 um2). Cf and Ctest
 
 ## 2 Results
 
-The figures of the first two tables come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit d81805d with an empty HOME; later commits change documents and the sizing script only), which ended SIGNOFF OPEN. In every bench the CSA core is its extracted netlist (capacitance only) and the other cells are schematic, marked "extracted core" below. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
+The figures of the first two tables come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 1735f10 with an empty HOME; the later commit changes documents only), which ended SIGNOFF OPEN. In every bench the CSA core is its extracted netlist (capacitance only) and the other cells are schematic, marked "extracted core" below. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
 
 The rows below are the specification's limits.
 
@@ -80,7 +80,7 @@ The ENC by noise source, from A/B runs of the enc bench at the three corners, is
 
 The controller testbench (`bash tb/run_tb.sh`) passed 269 checks with 0 failures in the same CI run.
 
-The CI run on an 8-core machine took 815 s. The nine whole-channel runs of the two code rows go in one wave. The whole-channel bench spends about 90 % of its time in the transistor models, almost all of it in the clocked cycles, because every corner of the clock source is a breakpoint after which ngspice cuts the step. The bench drives CLK through one kit inverter from a source with 0.2 ns edges, integrates with the trapezoidal rule and KLU, starts the clock ten periods before the reset release, and waits 2000 settle cycles, so 25 us of its 37 us are clocked. At tt it took 682 CPU s with one ngspice thread (`signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0`, on the circuits of commit 6b09123, measured with /usr/bin/time). In the CI run it took 86,386 accepted and 5,912 rejected time points with 262,540 Newton iterations (it prints these on every run). The bench of the first cut took 1388 CPU s for 47 us with 185,000 accepted and 45,000 rejected time points.
+The CI run on an 8-core machine took 832 s. The nine whole-channel runs of the two code rows go in one wave. The whole-channel bench spends about 90 % of its time in the transistor models, almost all of it in the clocked cycles, because every corner of the clock source is a breakpoint after which ngspice cuts the step. The bench drives CLK through one kit inverter from a source with 0.2 ns edges, integrates with the trapezoidal rule and KLU, starts the clock ten periods before the reset release, and waits 2000 settle cycles, so 25 us of its 37 us are clocked. At tt it took 682 CPU s with one ngspice thread (`signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0`, on the circuits of commit 6b09123, measured with /usr/bin/time). In the CI run it took 86,386 accepted and 5,912 rejected time points with 262,540 Newton iterations (it prints these on every run). The bench of the first cut took 1388 CPU s for 47 us with 185,000 accepted and 45,000 rejected time points.
 
 The rows marked pending stand in `signoff/pending`, with their best figures and the attempts made, together with the parts that are not built yet. CI prints that list. The crossing corners (slow and hot at low supply, fast and cold at high supply, fast and hot at low supply, and the passives skewed against the transistors) are recorded in `doc/crossings.rst`. The injected charge reads 4.09 fC at fast, hot, 1.32 V with wcs passives, over its 2 % window, and stands on the pending list.
 
