@@ -2,7 +2,7 @@
 * channel.spice  Popsca channel top level
 * ----------------------------------------------------------------------------
 .subckt channel VDD VSS IN IREF VBL VTHR VSTART VCAL CLK RST_N CAL_EN
-+ TS4 TS3 TS2 TS1 TS0 C7 C6 C5 C4 C3 C2 C1 C0 VALID
++ TS4 TS3 TS2 TS1 TS0 C7 C6 C5 C4 C3 C2 C1 C0 VALID CAL_BUSY CAL_PINNED
 
 * ---------------------------------------------------------------- analog
 xbias VDD VSS IREF IB_CSA IB_FOLD IB_MF IB_SHP IB_PDH IB_RMP IB_CMP IB_INJ bias
@@ -16,5 +16,5 @@ xcmp  VDD VSS PDO RAMP COMP IB_CMP comparator
 * ---------------------------------------------------------------- controller
 xlog  VDD VSS CLK RST_N COMP CAL_EN TS4 TS3 TS2 TS1 TS0
 + CSA_RST PDH_RST PDH_HOLD RAMP_ARM RAMP_RUN INJ TPRST T4 T3 T2 T1 T0
-+ C7 C6 C5 C4 C3 C2 C1 C0 VALID logic
++ C7 C6 C5 C4 C3 C2 C1 C0 VALID CAL_BUSY CAL_PINNED logic
 .ends channel

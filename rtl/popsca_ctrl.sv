@@ -1,16 +1,19 @@
 // ----------------------------------------------------------------------------
-// popsca_ctrl.sv  Wilkinson conversion sequencer for the channel
+// popsca_ctrl.sv  Wilkinson conversion sequencer and ramp trim search
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 // The settle wait is five decay constants of the CSA for tau_f up to 4 us.
 // A transient tail gives tau_f of at most 2.5 us over the corners.
 module popsca_ctrl #(
-    parameter int SETTLE_CYCLES   = 2000,
-    parameter int WAIT_CYCLES     = 100,
-    parameter int PDH_RST_CYCLES  = 20,
-    parameter int REARM_CYCLES    = 50,
-    parameter int WATCHDOG_CYCLES = 400
+    parameter int SETTLE_CYCLES      = 2000,
+    parameter int WAIT_CYCLES        = 100,
+    parameter int PDH_RST_CYCLES     = 20,
+    parameter int REARM_CYCLES       = 50,
+    parameter int WATCHDOG_CYCLES    = 400,
+    parameter int PLATE_CYCLES       = 500,
+    parameter int INJECT_CYCLES      = 10,
+    parameter int CAL_TIMEOUT_CYCLES = 400
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,8 +29,12 @@ module popsca_ctrl #(
     output logic       tp_rst,
     output logic [4:0] trim,
     output logic [7:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       cal_busy,
+    output logic       cal_pinned
 );
+
+    localparam logic [7:0] CAL_TARGET = 8'd128;
 
     // ------------------------------------------------------------------------
     // Reset and comparator synchronisers
@@ -52,34 +59,13 @@ module popsca_ctrl #(
     assign comp_level = comp_sync[1];
 
     // ------------------------------------------------------------------------
-    // Trim and mode
-    // ------------------------------------------------------------------------
-    // TRIM_SET passes straight through until the first clock after release,
-    // which copies it and CAL_EN into registers held for the whole run.
-    logic [4:0] trim_reg;
-    logic       cal_mode;
-    logic       loaded;
-
-    always_ff @(posedge clk or negedge reset_n_int)
-        if (!reset_n_int) begin
-            trim_reg <= 5'd16;
-            cal_mode <= 1'b0;
-            loaded   <= 1'b0;
-        end else if (!loaded) begin
-            trim_reg <= trim_set;
-            cal_mode <= cal_en;
-            loaded   <= 1'b1;
-        end
-
-    assign trim = loaded ? trim_reg : trim_set;
-
-    // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
     typedef enum logic [2:0] {
         START,
         SETTLE,
-        CALIBRATE,
+        PLATE,
+        INJECT,
         ARMED,
         WAIT,
         CONVERT,
@@ -90,16 +76,34 @@ module popsca_ctrl #(
     logic [11:0] timer;
     logic [7:0]  count;
     logic        watchdog;
+    logic        cal_timeout;
+    logic        trial_end;
+    logic        trial_keep;
+    logic [5:0]  step;
 
     // Every wait is compared against the 12-bit timer
     if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 4096 || WAIT_CYCLES < 1 || WAIT_CYCLES > 4096
         || PDH_RST_CYCLES < 1 || PDH_RST_CYCLES > 4096 || REARM_CYCLES < 1 || REARM_CYCLES > 4096
-        || WATCHDOG_CYCLES < 1 || WATCHDOG_CYCLES > 4096) begin : timer_range
+        || WATCHDOG_CYCLES < 1 || WATCHDOG_CYCLES > 4096 || PLATE_CYCLES < 1 || PLATE_CYCLES > 4096
+        || INJECT_CYCLES < 1 || INJECT_CYCLES > 4096
+        || CAL_TIMEOUT_CYCLES < 1 || CAL_TIMEOUT_CYCLES > 4096) begin : timer_range
         $error("a wait parameter does not fit the 12-bit timer");
     end
 
-    assign watchdog = (state != SETTLE) && (state != ARMED)
+    // The watchdog would end INJECT with INJ still high
+    if (INJECT_CYCLES >= WATCHDOG_CYCLES) begin : inject_range
+        $error("INJECT_CYCLES must be shorter than WATCHDOG_CYCLES");
+    end
+
+    assign watchdog = (state != SETTLE) && (state != PLATE) && (state != ARMED)
                    && (timer == 12'(WATCHDOG_CYCLES - 1));
+
+    // A trial ends after its restore, or as code 0 when INJ brings no trigger
+    assign cal_timeout = cal_busy && (state == ARMED) && !comp_level
+                      && (timer == 12'(CAL_TIMEOUT_CYCLES - 1));
+    assign trial_end   = cal_timeout
+                      || (cal_busy && (state == RESTORE) && (timer == 12'(REARM_CYCLES - 1)));
+    assign trial_keep  = !cal_timeout && (code > CAL_TARGET);
 
     always_ff @(posedge clk or negedge reset_n_int) begin
         if (!reset_n_int) begin
@@ -111,8 +115,11 @@ module popsca_ctrl #(
             pdh_hold <= 1'b0;
             ramp_arm <= 1'b1;
             ramp_run <= 1'b0;
+            inj      <= 1'b0;
+            tp_rst   <= 1'b1;
             code     <= '0;
             valid    <= 1'b0;
+            cal_busy <= 1'b0;
         end else begin
             timer <= timer + 12'd1;
             valid <= 1'b0;
@@ -126,24 +133,48 @@ module popsca_ctrl #(
 
                 SETTLE:
                     if (timer == 12'(SETTLE_CYCLES - 1)) begin
-                        if (cal_mode) state <= CALIBRATE;
-                        else          state <= ARMED;
                         timer <= '0;
+                        if (step != '0) begin
+                            state    <= PLATE;
+                            tp_rst   <= 1'b0;
+                            cal_busy <= 1'b1;
+                        end else begin
+                            state    <= ARMED;
+                            cal_busy <= 1'b0;
+                        end
                     end
 
-                // The trim search is not built yet. CAL_EN high arms at once
-                // and keeps TRIM_SET, as with CAL_EN low.
-                CALIBRATE: begin
-                    state <= ARMED;
-                    timer <= '0;
-                end
+                // The plate is released 5 us before INJ rises, as on the
+                // inject bench, so that the charge of its reset switch has
+                // passed the shaper before the test charge arrives.
+                PLATE:
+                    if (timer == 12'(PLATE_CYCLES - 1)) begin
+                        state <= INJECT;
+                        timer <= '0;
+                        inj   <= 1'b1;
+                    end
 
+                INJECT:
+                    if (timer == 12'(INJECT_CYCLES - 1)) begin
+                        state <= ARMED;
+                        timer <= '0;
+                        inj   <= 1'b0;
+                    end
+
+                // A test charge that raises COMP while INJ is still high
+                // triggers on the first edge after INJ falls, since the
+                // trigger is the synchronised level.
                 ARMED:
                     if (comp_level) begin
                         state    <= WAIT;
                         timer    <= '0;
                         pdh_rst  <= 1'b0;
                         ramp_arm <= 1'b0;
+                    end else if (cal_timeout) begin
+                        state  <= SETTLE;
+                        timer  <= '0;
+                        code   <= '0;
+                        tp_rst <= 1'b1;
                     end
 
                 WAIT:
@@ -173,8 +204,13 @@ module popsca_ctrl #(
                         pdh_hold <= 1'b0;
                     end
                     if (timer == 12'(REARM_CYCLES - 1)) begin
-                        state <= ARMED;
                         timer <= '0;
+                        if (cal_busy) begin
+                            state  <= SETTLE;
+                            tp_rst <= 1'b1;
+                        end else begin
+                            state <= ARMED;
+                        end
                     end
                 end
 
@@ -184,8 +220,8 @@ module popsca_ctrl #(
                 end
             endcase
 
-            // Any state outside SETTLE and ARMED that outlasts the watchdog
-            // is sent to RESTORE with the ramp back at VTHR first.
+            // Any state outside SETTLE, PLATE and ARMED that outlasts the
+            // watchdog is sent to RESTORE with the ramp back at VTHR first.
             if (watchdog && state != CONVERT && state != RESTORE) begin
                 state    <= RESTORE;
                 timer    <= '0;
@@ -195,8 +231,39 @@ module popsca_ctrl #(
         end
     end
 
-    // Calibration injection is not used while the search is missing
-    assign inj    = 1'b0;
-    assign tp_rst = 1'b1;
+    // ------------------------------------------------------------------------
+    // Trim and search
+    // ------------------------------------------------------------------------
+    // TRIM_SET passes straight through until the first clock after release,
+    // which copies it into the trim register, or the first trial 5'b10000
+    // when CAL_EN is high. The step register is one-hot over the trials still
+    // to run. Bits 5 to 1 test trim bits 4 to 0, and bit 0 is the verifying
+    // conversion. Each trial's return loads the next trial value, so the
+    // ramp has the whole settle wait to follow the new trim.
+    logic [4:0] trim_reg;
+    logic [4:0] trial_bit;
+    logic [4:0] trim_next;
+    logic       loaded;
+
+    assign trial_bit = step[5:1];
+    assign trim_next = (trial_keep ? trim_reg : trim_reg & ~trial_bit) | (trial_bit >> 1);
+
+    always_ff @(posedge clk or negedge reset_n_int)
+        if (!reset_n_int) begin
+            trim_reg   <= 5'd16;
+            step       <= '0;
+            loaded     <= 1'b0;
+            cal_pinned <= 1'b0;
+        end else if (!loaded) begin
+            trim_reg <= cal_en ? 5'b10000 : trim_set;
+            step     <= cal_en ? 6'b100000 : 6'b000000;
+            loaded   <= 1'b1;
+        end else if (trial_end) begin
+            trim_reg <= trim_next;
+            step     <= step >> 1;
+            if (step[1]) cal_pinned <= (trim_next == 5'd0) || (trim_next == 5'd31);
+        end
+
+    assign trim = loaded ? trim_reg : trim_set;
 
 endmodule

@@ -30,7 +30,7 @@ XB_TS0   ts0      low_src   vdd 0 sg13g2_buf_1
 * ---------------------------------------------------------------- controller
 Xlogic vdd 0 clk rst_n comp cal_en ts4 ts3 ts2 ts1 ts0
 + csa_rst pdh_rst pdh_hold ramp_arm ramp_run inj tprst t4 t3 t2 t1 t0
-+ c7 c6 c5 c4 c3 c2 c1 c0 valid logic
++ c7 c6 c5 c4 c3 c2 c1 c0 valid cal_busy cal_pinned logic
 
 * ---------------------------------------------------------------- loads
 * Gate loads of the analog switches and trim devices
@@ -50,7 +50,7 @@ cl_t0        t0        0  10f
 .control
 save v(vdd) v(csa_rst) v(pdh_rst) v(pdh_hold) v(ramp_arm) v(ramp_run) v(inj) v(tprst)
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(valid) v(comp)
-+ v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_busy) v(cal_pinned)
 tran 1n 30u
 
 * Edge times at half supply
@@ -66,6 +66,8 @@ meas tran t_arm_rise   when v(ramp_arm)=half rise=last
 meas tran t_restore    when v(pdh_rst)=half  rise=last
 meas tran inj_max      max v(inj)  from=100n
 meas tran tprst_min    min v(tprst) from=100n
+meas tran busy_max     max v(cal_busy)   from=100n
+meas tran pinned_max   max v(cal_pinned) from=100n
 
 * Levels at the end of the run, with gt because > redirects in control
 let code_bits = 128 * (v(c7) gt half) + 64 * (v(c6) gt half) + 32 * (v(c5) gt half)
@@ -94,6 +96,8 @@ echo "hold_skew_ns = $&hold_skew_ns"
 echo "rearm_skew_ns = $&rearm_skew_ns"
 echo "inj_max = $&inj_max"
 echo "tprst_min = $&tprst_min"
+echo "cal_busy_max = $&busy_max"
+echo "cal_pinned_max = $&pinned_max"
 .endc
 
 .end

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// popsca_ctrl_tb.sv  self-checking testbench of the conversion sequencer
+// popsca_ctrl_tb.sv  self-checking testbench of sequencer and trim search
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -17,6 +17,10 @@ module popsca_ctrl_tb;
     localparam real GAIN       = 0.062;          // V/fC at the hold
     localparam int  LATENCY    = 2;              // counts added by comp_sync
     localparam int  SETTLE     = 2000;           // cycles, the RTL default
+    localparam int  PLATE      = 500;            // cycles
+    localparam int  INJECT     = 10;             // cycles
+    localparam int  LISTEN     = 400;            // cycles after INJ falls
+    localparam int  REARM      = 50;             // cycles
 
     // ------------------------------------------------------------------------
     // DUT
@@ -30,23 +34,26 @@ module popsca_ctrl_tb;
     logic [4:0] trim;
     logic [7:0] code;
     logic       valid;
+    logic       cal_busy, cal_pinned;
 
     popsca_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .comp     (comp),
-        .cal_en   (cal_en),
-        .trim_set (trim_set),
-        .csa_rst  (csa_rst),
-        .pdh_rst  (pdh_rst),
-        .pdh_hold (pdh_hold),
-        .ramp_arm (ramp_arm),
-        .ramp_run (ramp_run),
-        .inj      (inj),
-        .tp_rst   (tp_rst),
-        .trim     (trim),
-        .code     (code),
-        .valid    (valid)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .comp       (comp),
+        .cal_en     (cal_en),
+        .trim_set   (trim_set),
+        .csa_rst    (csa_rst),
+        .pdh_rst    (pdh_rst),
+        .pdh_hold   (pdh_hold),
+        .ramp_arm   (ramp_arm),
+        .ramp_run   (ramp_run),
+        .inj        (inj),
+        .tp_rst     (tp_rst),
+        .trim       (trim),
+        .code       (code),
+        .valid      (valid),
+        .cal_busy   (cal_busy),
+        .cal_pinned (cal_pinned)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -82,23 +89,52 @@ module popsca_ctrl_tb;
     real      sho = VBL, pdo = VBL, ramp = VTHR;
     logic     comp_model = 1'b0;
 
+    // INJ drives a constant current onto the released plate, so the test
+    // charge is a rectangle whose area grows with the INJ width. The pulse
+    // is the CR-RC response integrated over that rectangle.
+    real      test_charge_fc = 0.0;
+    realtime  inject_start = -1.0e9, inject_stop = -1.0e9;
+
+    function automatic real pulse_area(input real elapsed);
+        real x;
+        x = elapsed / TAU_SHAPER;
+        return (x > 0.0) ? TAU_SHAPER * $exp(1.0) * (1.0 - (1.0 + x) * $exp(-x)) : 0.0;
+    endfunction
+
+    always @(posedge inj)
+        if (tp_rst === 1'b0) begin
+            inject_start = $realtime;
+            inject_stop  = 1.0e15;
+        end
+
+    always @(negedge inj)
+        if (inject_stop > $realtime) inject_stop = $realtime;
+
     always begin
         #0.5;
         forever begin
-            real age;
+            real age, current;
             age = ($realtime - particle_time) / TAU_SHAPER;
+            current = test_charge_fc / (INJECT * PERIOD);
             sho = (age > 0.0) ? VBL + GAIN * charge_fc * age * $exp(1.0 - age) : VBL;
+            sho = sho + GAIN * current * (pulse_area($realtime - inject_start)
+                                          - pulse_area($realtime - inject_stop));
             if (pdh_rst)        pdo = sho;
             else if (!pdh_hold) pdo = (sho > pdo) ? sho : pdo;
             if (ramp_arm)       ramp = VTHR;
             else if (!ramp_run) ramp = VSTART;
-            else                ramp = ramp + SLOPE;
+            else                ramp = ramp + ramp_slope(trim);
             comp_model = pdo > ramp;
             #1;
         end
     end
 
     assign comp = use_model ? comp_model : comp_forced;
+
+    // 76 % fixed and 1.5 % a trim step, as the ramp cell
+    function automatic real ramp_slope(input logic [4:0] setting);
+        return SLOPE * (152.0 + 3.0 * real'(setting)) / 200.0;
+    endfunction
 
     task automatic particle(input real charge);
         charge_fc     = charge;
@@ -116,6 +152,11 @@ module popsca_ctrl_tb;
     int      conversions = 0;
     bit      inj_seen = 1'b0;
     bit      tp_rst_low_seen = 1'b0;
+    realtime t_inj_rise, t_inj_fall, t_tp_rst_fall, t_tp_rst_rise;
+    realtime t_busy_rise, t_busy_fall, t_pinned_rise;
+    int      busy_rises = 0;
+    int      pinned_rises = 0;
+    int      trim_changes = 0;
 
     always @(posedge rst_n)    t_rst_rise     = $realtime;
     always @(negedge csa_rst)  t_csa_fall     = $realtime;
@@ -130,9 +171,25 @@ module popsca_ctrl_tb;
     always @(negedge comp)     t_comp_fall    = $realtime;
     always @(posedge inj)      inj_seen       = 1'b1;
     always @(negedge tp_rst)   tp_rst_low_seen = 1'b1;
+    always @(posedge inj)      t_inj_rise     = $realtime;
+    always @(negedge inj)      t_inj_fall     = $realtime;
+    always @(negedge tp_rst)   t_tp_rst_fall  = $realtime;
+    always @(posedge tp_rst)   t_tp_rst_rise  = $realtime;
+    always @(negedge cal_busy) t_busy_fall    = $realtime;
+    always @(trim)             trim_changes++;
+
+    always @(posedge cal_busy) begin
+        t_busy_rise = $realtime;
+        busy_rises++;
+    end
+
+    always @(posedge cal_pinned) begin
+        t_pinned_rise = $realtime;
+        pinned_rises++;
+    end
 
     always @(csa_rst or pdh_rst or pdh_hold or ramp_arm or ramp_run or inj
-             or tp_rst or trim or code or valid)
+             or tp_rst or trim or code or valid or cal_busy or cal_pinned)
         output_events++;
 
     // ------------------------------------------------------------------------
@@ -224,7 +281,7 @@ module popsca_ctrl_tb;
         trim_set = setting;
         #0.1;
         check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !inj
-              && tp_rst && code == 8'd0 && !valid, "reset levels");
+              && tp_rst && code == 8'd0 && !valid && !cal_busy && !cal_pinned, "reset levels");
         check(trim == setting, "TRIM follows TRIM_SET in reset");
         wait_edges(5);
         trim_set = ~setting;
@@ -243,11 +300,124 @@ module popsca_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Trim search
+    // ------------------------------------------------------------------------
+    // Follows one search from the CSA release to the end of the settle wait
+    // of the verifying conversion. The reference search is fed the codes that
+    // the DUT reports, and the scoreboard above checks those codes.
+    int search_cycles;
+
+    task automatic trim_search(input real charge, input string label,
+                               output logic [4:0] final_trim, output int final_code);
+        logic [4:0] trial_trim;
+        logic [4:0] test_bit;
+        logic [4:0] next_trim;
+        realtime    last_return;
+        int         conversions_before;
+        int         changes_before;
+        int         trial_code;
+        bit         keep;
+        string      decision;
+
+        test_charge_fc = charge;
+        trial_trim = 5'b10000;
+        check(trim == trial_trim && !cal_busy && !cal_pinned && tp_rst && !inj,
+              {label, ": first trial loaded, idle in the first settle"});
+
+        for (int trial = 0; trial < 6; trial++) begin
+            test_bit = (trial < 5) ? 5'b10000 >> trial : 5'b00000;
+
+            // Plate release
+            @(negedge tp_rst);
+            #0.1;
+            if (trial == 0)
+                check(cycles(t_tp_rst_fall, t_csa_fall) == SETTLE && t_busy_rise == t_tp_rst_fall,
+                      {label, ": plate released and CAL_BUSY raised as the first settle ends"});
+            else
+                check(cycles(t_tp_rst_fall, last_return) == SETTLE,
+                      $sformatf("%s trial %0d: plate released %0d cycles after the return",
+                                label, trial, SETTLE));
+            check(cal_busy && busy_rises == 1, $sformatf("%s trial %0d: CAL_BUSY high", label, trial));
+            check(trim == trial_trim,
+                  $sformatf("%s trial %0d: TRIM %0d, expected %0d", label, trial, trim, trial_trim));
+            conversions_before = conversions;
+            changes_before = trim_changes;
+
+            // Injection
+            @(posedge inj);
+            #0.1;
+            check(cycles(t_inj_rise, t_tp_rst_fall) == PLATE && !tp_rst && pdh_rst && ramp_arm,
+                  $sformatf("%s trial %0d: INJ rises %0d cycles after the plate release",
+                            label, trial, PLATE));
+            @(negedge inj);
+            #0.1;
+            check(cycles(t_inj_fall, t_inj_rise) == INJECT,
+                  $sformatf("%s trial %0d: INJ high for %0d cycles", label, trial, INJECT));
+
+            // Conversion or time-out, then the plate return
+            @(posedge tp_rst);
+            #0.1;
+            if (conversions != conversions_before) begin
+                trial_code = int'(code);
+                check(conversions == conversions_before + 1,
+                      $sformatf("%s trial %0d: one conversion", label, trial));
+                check(t_pdh_rst_fall > t_inj_fall && cycles(t_pdh_rst_fall, t_inj_fall) <= LISTEN,
+                      $sformatf("%s trial %0d: trigger within %0d cycles of INJ falling",
+                                label, trial, LISTEN));
+                check(cycles(t_tp_rst_rise, t_valid_rise) == REARM,
+                      $sformatf("%s trial %0d: plate returned when the restore ends", label, trial));
+            end else begin
+                trial_code = 0;
+                check(cycles(t_tp_rst_rise, t_inj_fall) == LISTEN && code == 8'd0
+                      && t_pdh_rst_fall < t_tp_rst_fall,
+                      $sformatf("%s trial %0d: no trigger, code 0 and plate returned %0d cycles after INJ",
+                                label, trial, LISTEN));
+            end
+
+            // Bit decision
+            keep = trial_code > 128;
+            next_trim = (keep ? trial_trim : trial_trim & ~test_bit) | (test_bit >> 1);
+            check(trim == next_trim && trim_changes - changes_before == int'(next_trim != trial_trim),
+                  $sformatf("%s trial %0d: code %0d gives TRIM %0d at the return, expected %0d",
+                            label, trial, trial_code, trim, next_trim));
+            if (trial == 4)
+                check(cal_pinned == (next_trim == 5'd0 || next_trim == 5'd31)
+                      && (!cal_pinned || t_pinned_rise == t_tp_rst_rise),
+                      {label, ": CAL_PINNED set with the final trim"});
+            else if (trial < 4)
+                check(!cal_pinned, $sformatf("%s trial %0d: CAL_PINNED low", label, trial));
+            check(cal_busy && !inj && ramp_arm && !ramp_run,
+                  $sformatf("%s trial %0d: returned to the settle wait", label, trial));
+            if (trial == 5) decision = "verify";
+            else if (keep)  decision = "keep";
+            else            decision = "clear";
+            $display("%s trial %0d: trim %2d, code %3d, %s", label, trial, trial_trim, trial_code,
+                     decision);
+            trial_trim = next_trim;
+            last_return = t_tp_rst_rise;
+            final_code = trial_code;
+        end
+
+        // End of the verifying settle
+        @(negedge cal_busy);
+        #0.1;
+        check(cycles(t_busy_fall, last_return) == SETTLE,
+              $sformatf("%s: CAL_BUSY falls %0d cycles after the last return", label, SETTLE));
+        check(trim == trial_trim && tp_rst && !inj && pdh_rst && ramp_arm && !ramp_run,
+              {label, ": armed at the final trim"});
+        check(pinned_rises == int'(cal_pinned), {label, ": CAL_PINNED rose at most once"});
+        search_cycles = cycles(t_busy_fall, t_busy_rise);
+        final_trim = trim;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Tests
     // ------------------------------------------------------------------------
     initial begin
-        int events_before;
-        int conversions_before;
+        int         events_before;
+        int         conversions_before;
+        logic [4:0] final_trim;
+        int         final_code;
 
         // Normal conversion timing and settle
         start_from_reset(1'b0, 5'd21);
@@ -301,7 +471,9 @@ module popsca_ctrl_tb;
         forced_conversion(50);
         check(conversions == conversions_before + 1 && code == 8'd52, "conversion after the long idle");
 
-        // Behavioural channel, 4 fC and 8 fC
+        // Behavioural channel at trim 16, 4 fC and 8 fC
+        start_from_reset(1'b0, 5'd16);
+        wait_edges(SETTLE + 5);
         use_model = 1'b1;
         #1003.7;
         particle(4.0);
@@ -340,22 +512,112 @@ module popsca_ctrl_tb;
               "asynchronous reset during a conversion");
         comp_forced = 1'b0;
 
-        // CAL_EN high behaves as CAL_EN low for now
+        // Whole run with CAL_EN low
+        check(!inj_seen, "INJ never high");
+        check(!tp_rst_low_seen, "TP_RST never low");
+        check(busy_rises == 0 && pinned_rises == 0, "CAL_BUSY and CAL_PINNED never high");
+
+        // Search on the model, nominal charge
+        use_model = 1'b1;
         start_from_reset(1'b1, 5'd4);
+        trim_search(4.0, "4 fC", final_trim, final_code);
+        check(final_trim >= 5'd12 && final_trim <= 5'd20 && !cal_pinned,
+              $sformatf("4 fC: trim %0d lands mid-range", final_trim));
+        check(final_code > 128 && final_code <= 132,
+              $sformatf("4 fC: verifying code %0d just above 128", final_code));
+        $display("cal_cycles_nominal = %0d", search_cycles);
+        $display("cal_cycles_from_release = %0d", cycles(t_busy_fall, t_rst_rise));
+        $display("trim_nominal = %0d", final_trim);
+        conversions_before = conversions;
+        wait_edges(200);
+        particle(4.0);
+        @(posedge valid);
+        #0.1;
+        check(conversions == conversions_before + 1 && !cal_busy && trim == final_trim
+              && code >= 8'd124 && code <= 8'd134,
+              $sformatf("4 fC particle after the search gives code %0d", code));
+        wait_edges(200);
+
+        // Search pinned high and low
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd0);
+        trim_search(6.0, "6 fC", final_trim, final_code);
+        check(final_trim == 5'd31 && cal_pinned && final_code > 128,
+              $sformatf("6 fC: trim %0d pinned at 31", final_trim));
+
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd31);
+        check(!cal_pinned, "reset clears CAL_PINNED");
+        trim_search(2.0, "2 fC", final_trim, final_code);
+        check(final_trim == 5'd0 && cal_pinned && final_code > 0 && final_code <= 128,
+              $sformatf("2 fC: trim %0d pinned at 0", final_trim));
+
+        // Search with no charge, every trial timing out
+        busy_rises = 0;
+        pinned_rises = 0;
+        conversions_before = conversions;
+        start_from_reset(1'b1, 5'd16);
+        trim_search(0.0, "no charge", final_trim, final_code);
+        check(final_trim == 5'd0 && cal_pinned && final_code == 0 && conversions == conversions_before,
+              $sformatf("no charge: trim %0d pinned at 0 without a conversion", final_trim));
+        wait_edges(1000);
+        check(conversions == conversions_before && cal_pinned && !cal_busy, "no charge: armed and idle");
+
+        // COMP stuck high, every trial ended by the watchdog
+        busy_rises = 0;
+        pinned_rises = 0;
+        use_model = 1'b0;
+        start_from_reset(1'b1, 5'd16);
+        comp_forced = 1'b1;
+        trim_search(0.0, "COMP stuck", final_trim, final_code);
+        check(final_trim == 5'd31 && cal_pinned && final_code == 255 && last_by_watchdog,
+              $sformatf("COMP stuck: trim %0d pinned at 31 by watchdog codes", final_trim));
+        @(posedge ramp_run);
+        wait_edges(40);
+        comp_forced = 1'b0;
+        @(posedge valid);
+        #0.1;
+        check(code == 8'd42 && !cal_busy && trim == 5'd31, "COMP stuck: particle conversion after the search");
+        wait_edges(60);
+        use_model = 1'b1;
+
+        // Reset during a trial's injection
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd7);
+        test_charge_fc = 4.0;
+        @(negedge tp_rst);
+        @(posedge tp_rst);
+        @(posedge inj);
+        wait_edges(4);
+        #1.7;
+        rst_n = 1'b0;
+        #0.1;
+        check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !inj && tp_rst
+              && !cal_busy && !cal_pinned && code == 8'd0 && trim == trim_set,
+              "asynchronous reset during an injection");
+
+        // CAL_EN low again
+        inj_seen = 1'b0;
+        tp_rst_low_seen = 1'b0;
+        busy_rises = 0;
+        pinned_rises = 0;
+        use_model = 1'b0;
+        start_from_reset(1'b0, 5'd9);
         comp_forced = 1'b1;
         @(negedge pdh_rst);
         #0.1;
-        check(cycles(t_pdh_rst_fall, t_csa_fall) == SETTLE + 2, "CAL_EN high arms one cycle later");
-        check(trim == 5'd4, "CAL_EN high keeps TRIM_SET");
+        check(cycles(t_pdh_rst_fall, t_csa_fall) == SETTLE + 1 && trim == 5'd9,
+              "CAL_EN low after a search arms at once with TRIM_SET");
         @(posedge ramp_run);
         wait_edges(126);
         comp_forced = 1'b0;
         @(posedge valid);
-        wait_edges(60);
-
-        // Whole-run invariants
-        check(!inj_seen, "INJ never high");
-        check(!tp_rst_low_seen, "TP_RST never low");
+        wait_edges(SETTLE + 600);
+        check(!inj_seen && !tp_rst_low_seen && busy_rises == 0 && pinned_rises == 0 && trim == 5'd9,
+              "CAL_EN low: no injection, plate held, no search");
 
         $display("conversions = %0d", conversions);
         $display("checks = %0d", passed + failed);

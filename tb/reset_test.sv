@@ -10,24 +10,26 @@ module reset_test;
     logic       comp = 1'bx;
     logic       cal_en = 1'bx;
     logic [4:0] trim_set = 5'bx;
-    logic [20:0] outputs;
+    logic [22:0] outputs;
 
     popsca_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .comp     (comp),
-        .cal_en   (cal_en),
-        .trim_set (trim_set),
-        .csa_rst  (outputs[20]),
-        .pdh_rst  (outputs[19]),
-        .pdh_hold (outputs[18]),
-        .ramp_arm (outputs[17]),
-        .ramp_run (outputs[16]),
-        .inj      (outputs[15]),
-        .tp_rst   (outputs[14]),
-        .trim     (outputs[13:9]),
-        .code     (outputs[8:1]),
-        .valid    (outputs[0])
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .comp       (comp),
+        .cal_en     (cal_en),
+        .trim_set   (trim_set),
+        .csa_rst    (outputs[22]),
+        .pdh_rst    (outputs[21]),
+        .pdh_hold   (outputs[20]),
+        .ramp_arm   (outputs[19]),
+        .ramp_run   (outputs[18]),
+        .inj        (outputs[17]),
+        .tp_rst     (outputs[16]),
+        .trim       (outputs[15:11]),
+        .code       (outputs[10:3]),
+        .valid      (outputs[2]),
+        .cal_busy   (outputs[1]),
+        .cal_pinned (outputs[0])
     );
 
     always #5 clk = ~clk;
@@ -35,12 +37,12 @@ module reset_test;
     // ------------------------------------------------------------------------
     // Sampling
     // ------------------------------------------------------------------------
-    logic [20:0] unknown = '0;
+    logic [22:0] unknown = '0;
     int          samples = 0;
     int          seed = 7;
 
     task automatic sample();
-        for (int bit_index = 0; bit_index < 21; bit_index++)
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown[bit_index] = 1'b1;
         samples++;
@@ -67,9 +69,11 @@ module reset_test;
             #1 sample();
         end
 
-        // Release between edges, then run through settle and conversions
+        // Release between edges with CAL_EN high, then run through settle,
+        // the whole trim search and conversions
+        cal_en = 1'b1;
         #1.3 rst_n = 1'b1;
-        repeat (4000) begin
+        repeat (24000) begin
             @(negedge clk);
             sample();
             if ($urandom(seed) % 50 == 0) comp = ~comp;
