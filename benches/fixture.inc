@@ -13,7 +13,8 @@ vcals   vcals   0       0.60
 rcal    vcals   vcal    1k
 
 * ---------------------------------------------------------------- detector
-* 3 pF sensor, 2 pF wiring, 1 nA leakage into IN
-cdet    in      0       3p
+* 3 pF sensor (parameter cdet), 2 pF wiring, 1 nA leakage into IN
+.param cdet = 3p
+cdet    in      0       {cdet}
 cwire   in      0       2p
 ileak   0       in      1n
