@@ -7,7 +7,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
-.PHONY: all rtl layout tb pytest signoff test conversion sizing noise-budget crossings plots clean
+.PHONY: all rtl layout flow tb pytest signoff test conversion sizing noise-budget crossings enc-sweep plots clean
 
 all: rtl layout
 
@@ -28,6 +28,10 @@ build/layout/csa_core.gds: layout/csa_core.py circuits/csa_core.spice
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/csa_core_png.py
 	$(PYTHON) layout/csa_core_png.py
+
+# ---------------------------------------------------------------- flow
+flow:
+	sh flow/run.sh
 
 # ---------------------------------------------------------------- tests
 pytest:
@@ -54,6 +58,10 @@ noise-budget:
 # each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) measure/crossings.py --jobs $(JOBS)
+
+# ENC against sensor capacitance at tt and fast_hot, recorded in doc/enc_vs_cdet.rst and doc/enc_vs_cdet.png
+enc-sweep: layout
+	$(PYTHON) measure/enc_sweep.py --jobs 2
 
 plots:
 	$(PYTHON) doc/plots.py

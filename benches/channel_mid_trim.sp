@@ -7,13 +7,20 @@
 * ---------------------------------------------------------------- timing
 * settle must equal SETTLE_CYCLES in rtl/popsca_ctrl.sv, or the charge
 * arrives before the controller is armed.
+* The model benches run this deck at other trim codes and charges, with a
+* second charge 10 us after the first where charge2 is not zero.
+.param trimset  = 16
+.param charge   = 4f
+.param charge2  = 0f
 .param tclk     = 10n
 .param trelease = 12u
 .param settle   = 2000
 .param tpulse   = {trelease + settle*tclk + 1u}
-.param tstop    = {tpulse + 4u}
-.csparam tpulse = {tpulse}
-.csparam tstop  = {tstop}
+.param tpulse2  = {tpulse + 10u}
+.param tstop    = {charge2 > 0 ? tpulse2 + 4u : tpulse + 4u}
+.csparam tpulse  = {tpulse}
+.csparam tstop   = {tstop}
+.csparam charge2 = {charge2}
 
 * ---------------------------------------------------------------- power-up
 * The run starts from 0 V with uic. An operating point with the co-simulated
@@ -29,7 +36,7 @@ rirefs  iref    irefs   1k
 .include $ROOT/circuits/channel.spice
 
 xch vdd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
-+ c7 c6 c5 c4 c3 c2 c1 c0 valid channel
++ c7 c6 c5 c4 c3 c2 c1 c0 valid calbusy calpinned channel
 
 * ---------------------------------------------------------------- logic inputs
 * 100 MHz clock, TRIM_SET 16. Reset is released once the Mf replica has
@@ -52,15 +59,21 @@ vhi   hi    0 {vdd}
 xiclk clk   clkb vddb 0 sg13g2_inv_1
 xbrst rstn  rsts vddb 0 sg13g2_buf_1
 xbcal calen lo   vddb 0 sg13g2_buf_1
-xbts4 ts4   hi   vddb 0 sg13g2_buf_1
-xbts3 ts3   lo   vddb 0 sg13g2_buf_1
-xbts2 ts2   lo   vddb 0 sg13g2_buf_1
-xbts1 ts1   lo   vddb 0 sg13g2_buf_1
-xbts0 ts0   lo   vddb 0 sg13g2_buf_1
+vts4  sts4  0 {vdd*(floor(trimset/16) - 2*floor(trimset/32))}
+vts3  sts3  0 {vdd*(floor(trimset/8) - 2*floor(trimset/16))}
+vts2  sts2  0 {vdd*(floor(trimset/4) - 2*floor(trimset/8))}
+vts1  sts1  0 {vdd*(floor(trimset/2) - 2*floor(trimset/4))}
+vts0  sts0  0 {vdd*(trimset - 2*floor(trimset/2))}
+xbts4 ts4   sts4 vddb 0 sg13g2_buf_1
+xbts3 ts3   sts3 vddb 0 sg13g2_buf_1
+xbts2 ts2   sts2 vddb 0 sg13g2_buf_1
+xbts1 ts1   sts1 vddb 0 sg13g2_buf_1
+xbts0 ts0   sts0 vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- charge
-* 4 fC triangle with 2 ns rise
-isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} 2u {tpulse + 4n} 0)
+* triangles with 2 ns rise, 4 fC by default
+isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} {charge/2n} {tpulse + 4n} 0
++                 {tpulse2} 0 {tpulse2 + 2n} {charge2/2n} {tpulse2 + 4n} 0)
 
 * KLU factors and solves the matrix in about 30 % less time than the default
 * solver
@@ -79,6 +92,7 @@ save v(vdd) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd)
 let tfrom   = tpulse - 5u
 let tsupply = tstop - 1u
 let tread   = tstop - 0.1u
+let tfirst  = tpulse + 3.9u
 tran 2n $&tstop uic
 
 meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop
@@ -89,11 +103,23 @@ let code = 0
 let trim = 0
 let weight = 128
 foreach bit c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran level find v($bit) at=$&tread
+  meas tran level find v($bit) at=$&tfirst
   if level gt 0.6
     let code = code + weight
   end
   let weight = weight/2
+end
+if charge2 > 0
+  let code2 = 0
+  let weight = 128
+  foreach bit c7 c6 c5 c4 c3 c2 c1 c0
+    meas tran level find v($bit) at=$&tread
+    if level gt 0.6
+      let code2 = code2 + weight
+    end
+    let weight = weight/2
+  end
+  echo "code2 = $&code2"
 end
 let weight = 16
 foreach bit xch.t4 xch.t3 xch.t2 xch.t1 xch.t0

@@ -242,3 +242,34 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    lines of FB and IN ran under the other node's plates, and the hold gain
    fell from 61.1 to 58.0 mV/fC at tt. The lines now run in the gaps between
    the capacitor rows, which leaves 4.0 fF of coupling (58.8 mV/fC).
+
+7 Model and calibration
+-----------------------
+
+1. **Block runs of the model too slow for CI.** The first block deck held
+   the nine conversions, the test charge and the 32 ramp runs in one
+   transient with 10 ns steps. It took 525 CPU s at tt for 41,524 accepted
+   and 3,105 rejected time points, two thirds of them in the ramp runs,
+   where the idle front end was still solved at every step. The ramps now
+   run in a circuit of their own in the same ngspice run, and both
+   transients allow 50 ns steps (130 to 156 CPU s at tt, 5,426 and 9,981
+   accepted points). Against 10 ns steps the held levels moved by at most
+   0.5 mV and the conversion times by 0.1 ns.
+2. **Comparator delay scattered with a loose tolerance.** With reltol 1e-3
+   the block run took 176 s, but the comparator delay read 6 to 35 ns
+   across the nine charges instead of a smooth 20 to 28 ns, because the
+   comparator's edge was placed by coarse steps. The block runs keep the
+   kit's reltol of 1e-4.
+3. **Peaking time read 18 ns early on 50 ns steps.** The sample nearest the
+   SHO peak stood for the peak. The peak is now placed by a parabola
+   through the largest sample and its neighbours (476 against 478 ns on
+   10 ns steps).
+4. **Model loaded no parameters.** Icarus cannot compare strings in a case
+   statement (vvp reported an operand width mismatch on every line), so no
+   value was stored, and the parameter count check stopped the run. The
+   names are compared in an if chain.
+5. **INL of 2.1 LSB on the model.** The front end's gain rises from 57.4
+   to 60.1 mV/fC between 0.5 and 7.5 fC (frontend_linearity), because
+   Mf's restoring current saturates on large steps, and the ramp and
+   comparator add little to it (DNL 0.12 LSB). The inl row stays pending
+   with the fixes listed for frontend_linearity.

@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# ngspice.py  run folder and batch runs for command benches
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+
+PDK_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def signoff_environment():
+    """Run folder, header and netlist that signoff hands a command bench."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise RunError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return folder, header, netlist
+
+
+def prepare(folder, header, netlist_text):
+    """header.spice, cells.spice and .spiceinit in the run folder."""
+    with open(header) as handle:
+        header_text = handle.read()
+    with open(os.path.join(folder, "header.spice"), "w") as out:
+        out.write(header_text)
+    with open(os.path.join(folder, "cells.spice"), "w") as out:
+        out.write(netlist_text)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi '{PDK_MODELS}/osdi/{name}.osdi'" for name in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(init) + "\n")
+
+
+def run(deck_text, folder, name):
+    """Batch ngspice on deck_text as NAME.sp in folder; figure lines of its output.
+
+    The log goes to NAME.log. A non-zero exit or an error line fails the run.
+    """
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=os.getcwd()))
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise RunError(f"ngspice failed on {name}.sp, see {log}")
+    return figures(result.stdout)
+
+
+def figures(text):
+    """The 'name = number' lines of a run's output, as a dict of floats."""
+    found = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if not name.isidentifier():
+            continue
+        try:
+            found[name] = float(value.split()[0])
+        except (ValueError, IndexError):
+            continue
+    return found
+
+
+def expand(text, root, depth=0):
+    """Deck text with every '.include $ROOT/...' inlined and $ROOT replaced.
+
+    Includes of the run folder's own files (header.spice, cells.spice) stay.
+    """
+    if depth > 8:
+        raise RunError("includes nest deeper than 8")
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            path = os.path.join(root, fields[1][len("$ROOT/"):])
+            with open(path) as handle:
+                lines.append(expand(handle.read(), root, depth + 1))
+        else:
+            lines.append(line.replace("$ROOT", root))
+    return "\n".join(lines) + "\n"

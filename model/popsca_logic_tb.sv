@@ -1,0 +1,315 @@
+// ----------------------------------------------------------------------------
+// popsca_logic_tb.sv  self-checking controller testbench on the channel model
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module popsca_logic_tb;
+
+    localparam real PERIOD   = 10.0;
+    localparam int  LATENCY  = 2;          // counts added by the COMP synchroniser
+    localparam int  SETTLE   = 2000;
+    localparam int  PLATE    = 500;
+    localparam int  INJECT   = 10;
+    localparam int  WATCHDOG = 400;
+    localparam int  REARM    = 50;
+
+    // ------------------------------------------------------------------------
+    // Controller and model
+    // ------------------------------------------------------------------------
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       cal_en = 1'b0;
+    logic [4:0] trim_set = 5'd16;
+    logic       comp;
+    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst;
+    logic       valid, cal_busy, cal_pinned;
+    logic [4:0] trim;
+    logic [7:0] code;
+
+    popsca_ctrl ctrl (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .comp       (comp),
+        .cal_en     (cal_en),
+        .trim_set   (trim_set),
+        .csa_rst    (csa_rst),
+        .pdh_rst    (pdh_rst),
+        .pdh_hold   (pdh_hold),
+        .ramp_arm   (ramp_arm),
+        .ramp_run   (ramp_run),
+        .inj        (inj),
+        .tp_rst     (tp_rst),
+        .trim       (trim),
+        .code       (code),
+        .valid      (valid),
+        .cal_busy   (cal_busy),
+        .cal_pinned (cal_pinned)
+    );
+
+    popsca_model channel (
+        .csa_rst  (csa_rst),
+        .pdh_rst  (pdh_rst),
+        .pdh_hold (pdh_hold),
+        .ramp_arm (ramp_arm),
+        .ramp_run (ramp_run),
+        .inj      (inj),
+        .tp_rst   (tp_rst),
+        .trim     (trim),
+        .comp     (comp)
+    );
+
+    initial begin
+        #2.75;
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2);
+            clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+    int checks = 0;
+    int failures = 0;
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic int cycles(input real later, input real earlier);
+        return $rtoi((later - earlier) / PERIOD + 0.5);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Edge times
+    // ------------------------------------------------------------------------
+    real t_run, t_fall, t_valid, t_tp_fall, t_tp_rise, t_inj_rise, t_inj_fall;
+    int  valid_count = 0;
+    int  inj_count = 0;
+    bit  tp_low_seen = 1'b0;
+
+    always @(posedge ramp_run) t_run = $realtime;
+    always @(negedge comp)     t_fall = $realtime;
+    always @(negedge tp_rst)   begin t_tp_fall = $realtime; tp_low_seen = 1'b1; end
+    always @(posedge tp_rst)   t_tp_rise = $realtime;
+    always @(posedge inj)      begin t_inj_rise = $realtime; inj_count++; end
+    always @(negedge inj)      t_inj_fall = $realtime;
+
+    // Every conversion: the code counts the clock edges from RAMP_RUN to
+    // COMP falling, plus the synchroniser's two, saturated at 255, and a
+    // conversion that meets the watchdog gives 255.
+    int expected_code;
+
+    always @(posedge valid) begin
+        int edges;
+        bit by_watchdog;
+        valid_count++;
+        t_valid = $realtime;
+        by_watchdog = cycles(t_valid, t_run) >= WATCHDOG || t_fall < t_run;
+        if (by_watchdog) expected_code = 255;
+        else begin
+            edges = $rtoi((t_fall - t_run) / PERIOD);
+            expected_code = (edges + LATENCY > 255) ? 255 : edges + LATENCY;
+        end
+        #0.1;
+        check(code == 8'(expected_code),
+              $sformatf("code %0d, COMP timing gives %0d", code, expected_code));
+        check(!ramp_run && ramp_arm, "ramp back at VTHR with VALID");
+    end
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge clk);
+        #1;
+    endtask
+
+    task automatic start(input logic calibrate, input logic [4:0] setting);
+        rst_n = 1'b0;
+        cal_en = calibrate;
+        trim_set = setting;
+        channel.quiet();
+        wait_cycles(5);
+        check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !inj && tp_rst
+              && !valid && !cal_busy, "reset levels");
+        rst_n = 1'b1;
+    endtask
+
+    task automatic convert(input real charge, output int result);
+        int previous;
+        previous = valid_count;
+        channel.particle(charge);
+        @(posedge valid);
+        #1 result = code;
+        check(valid_count == previous + 1, "one VALID for one charge");
+        wait_cycles(REARM + 10);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Calibration
+    // ------------------------------------------------------------------------
+    // Each trial: plate released, INJ after 500 cycles for 10, the bit kept
+    // when the code is above 128, plate returned, 2000 cycles of settle.
+    task automatic calibration(input real charge, output int chosen);
+        int  kept, trial, bit_index, trial_code;
+        logic [4:0] value;
+        channel.inject_fc = charge;
+        start(1'b1, 5'd7);
+        kept = 0;
+        for (trial = 0; trial < 6; trial++) begin
+            bit_index = 4 - trial;
+            value = (trial < 5) ? 5'(kept | (1 << bit_index)) : 5'(kept);
+            @(negedge tp_rst);
+            #1;
+            check(trim == value, $sformatf("trial %0d at trim %0d, expected %0d", trial, trim, value));
+            @(posedge inj);
+            #1;
+            check(cycles(t_inj_rise, t_tp_fall) == PLATE, "INJ 500 cycles after the plate opens");
+            @(negedge inj);
+            #1;
+            check(cycles(t_inj_fall, t_inj_rise) == INJECT, "INJ high for 10 cycles");
+            @(posedge tp_rst);
+            #1;
+            trial_code = (valid_count > 0 && t_valid > t_inj_rise) ? code : 0;
+            if (charge > 0.0)
+                check(t_valid > t_inj_rise, "the test charge is converted");
+            else
+                check(!(t_valid > t_inj_rise), "no conversion without a test charge");
+            if (trial < 5 && trial_code > 128) kept = kept | (1 << bit_index);
+            if (trial < 5) begin
+                wait_cycles(SETTLE - 2);
+                check(tp_rst && cal_busy, "plate at VCAL through the settle wait");
+            end
+        end
+        wait (!cal_busy);
+        #1;
+        chosen = trim;
+        check(trim == 5'(kept), $sformatf("search ends at trim %0d, expected %0d", trim, kept));
+        check(cal_pinned == (kept == 0 || kept == 31), "pinned flag");
+        check(cycles($realtime, t_tp_rise) == SETTLE, "busy until the last settle ends");
+        $display("calibration with %0.3f fC: trim %0d, pinned %0d", charge, trim, cal_pinned);
+    endtask
+
+    // A sequence that hangs fails instead of running on
+    initial begin
+        #(20.0e6);
+        $display("FAIL: the sequence did not end within 20 ms");
+        $display("failures = %0d", failures + 1);
+        $display("checks = %0d", checks + 1);
+        $fatal(1, "time-out");
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    real charges [40];
+    int  codes   [40];
+    int  order   [40];
+
+    initial begin
+        int  chosen, value, seed, nominal, previous, injections;
+        real measured;
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        channel.noise_on = 1'b0;
+        wait (channel.shape_peak > 0.0);
+        measured = channel.inject_fc;
+
+        // calibration at this corner's test charge, then after it
+        calibration(measured, nominal);
+        wait_cycles(100);
+        convert(4.0, value);
+        check(value >= 124 && value <= 132, $sformatf("4 fC reads %0d after calibration", value));
+
+        // a test charge too small, too large and none at all
+        calibration(0.5 * measured, chosen);
+        check(chosen == 0 && cal_pinned, "small test charge pins the trim at 0");
+        calibration(2.0 * measured, chosen);
+        check(chosen == 31 && cal_pinned, "large test charge pins the trim at 31");
+        calibration(0.0, chosen);
+        check(chosen == 0 && cal_pinned, "no test charge pins the trim at 0");
+        channel.inject_fc = measured;
+
+        // CAL_EN low: TRIM_SET holds and nothing is injected
+        injections = inj_count;
+        tp_low_seen = 1'b0;
+        start(1'b0, 5'(nominal));
+        wait_cycles(SETTLE + 20);
+        check(trim == 5'(nominal) && !cal_busy, "TRIM follows TRIM_SET with CAL_EN low");
+
+        // random charges across the range, each after the settle wait so
+        // that no tail of the one previous moves its code
+        for (int k = 0; k < 40; k++) begin
+            charges[k] = 0.3 + 8.0 * ($urandom(seed) % 10000) / 10000.0;
+            wait_cycles(SETTLE + $urandom(seed) % 200);
+            convert(charges[k], codes[k]);
+        end
+        for (int k = 0; k < 40; k++) begin
+            int j;
+            j = k;
+            while (j > 0 && charges[order[j-1]] > charges[k]) begin
+                order[j] = order[j-1];
+                j--;
+            end
+            order[j] = k;
+        end
+        for (int k = 1; k < 40; k++)
+            check(codes[order[k-1]] <= codes[order[k]],
+                  $sformatf("%0.2f fC reads %0d, %0.2f fC reads %0d", charges[order[k-1]],
+                            codes[order[k-1]], charges[order[k]], codes[order[k]]));
+
+        // saturation by the count and by the watchdog
+        convert(10.0, value);
+        check(value == 255, "10 fC saturates at 255");
+        check(cycles(t_valid, t_run) < WATCHDOG, "10 fC ends on COMP");
+        convert(16.0, value);
+        check(value == 255 && cycles(t_valid, t_run) == WATCHDOG, "16 fC ends by the watchdog at 255");
+
+        // a charge inside the reset window: COMP is high at re-arm, so the
+        // next conversion starts at once and the channel arms again after it
+        channel.particle(2.0);
+        @(posedge valid);
+        wait_cycles(5);
+        previous = valid_count;
+        channel.particle(4.0);
+        @(negedge pdh_rst);
+        #1;
+        check(cycles($realtime, t_valid) <= REARM + 4, "re-arm with COMP high converts at once");
+        @(posedge valid);
+        #1;
+        check(valid_count == previous + 1, "one conversion for the charge in the reset window");
+        wait_cycles(SETTLE);
+        convert(4.0, value);
+        check(value >= 120 && value <= 136, $sformatf("4 fC after the reset window reads %0d", value));
+
+        // reset during a conversion and a charge while the CSA is in reset
+        wait_cycles(SETTLE);
+        channel.particle(6.0);
+        @(posedge ramp_run);
+        wait_cycles(20);
+        previous = valid_count;
+        rst_n = 1'b0;
+        #1;
+        check(csa_rst && pdh_rst && ramp_arm && !ramp_run && !pdh_hold, "reset mid-conversion");
+        channel.particle(4.0);
+        wait_cycles(50);
+        rst_n = 1'b1;
+        wait_cycles(SETTLE);
+        check(valid_count == previous, "no conversion through reset and settle");
+        convert(4.0, value);
+        check(value >= 120 && value <= 136, $sformatf("4 fC after a reset reads %0d", value));
+        check(inj_count == injections && !tp_low_seen, "no injection with CAL_EN low");
+
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $display("model_done = 1");
+        $finish;
+    end
+
+endmodule

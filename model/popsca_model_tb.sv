@@ -1,0 +1,230 @@
+// ----------------------------------------------------------------------------
+// popsca_model_tb.sv  channel model runs with the controller RTL
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// +mode=code       CAL_EN low at +trim, noise off, +charge and +charge2 at
+//                  the whole-channel bench's times
+// +mode=calibrate  CAL_EN high, noise on, prints the trim it chose
+// +mode=model      calibration, 4 fC after it and at trim 16, then the INL
+//                  sweep at the calibrated trim with noise off
+module popsca_model_tb;
+
+    // ------------------------------------------------------------------------
+    // Timing of the whole-channel bench
+    // ------------------------------------------------------------------------
+    // CLK rises 2.75 ns after each 10 ns mark there, RST_N is released at
+    // 12 us, and the first charge arrives 1 us after the 2000-cycle settle.
+    localparam real PERIOD    = 10.0;
+    localparam real CLK_PHASE = 2.75;
+    localparam real RELEASE   = 12000.3;
+    localparam real FIRST     = 33000.0;
+    localparam real SECOND    = 43000.0;
+    localparam real TARGET    = 128.0;
+
+    // ------------------------------------------------------------------------
+    // Controller and model
+    // ------------------------------------------------------------------------
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       cal_en = 1'b0;
+    logic [4:0] trim_set = 5'd16;
+    logic       comp;
+    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst;
+    logic       valid, cal_busy, cal_pinned;
+    logic [4:0] trim;
+    logic [7:0] code;
+
+    popsca_ctrl ctrl (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .comp       (comp),
+        .cal_en     (cal_en),
+        .trim_set   (trim_set),
+        .csa_rst    (csa_rst),
+        .pdh_rst    (pdh_rst),
+        .pdh_hold   (pdh_hold),
+        .ramp_arm   (ramp_arm),
+        .ramp_run   (ramp_run),
+        .inj        (inj),
+        .tp_rst     (tp_rst),
+        .trim       (trim),
+        .code       (code),
+        .valid      (valid),
+        .cal_busy   (cal_busy),
+        .cal_pinned (cal_pinned)
+    );
+
+    popsca_model channel (
+        .csa_rst  (csa_rst),
+        .pdh_rst  (pdh_rst),
+        .pdh_hold (pdh_hold),
+        .ramp_arm (ramp_arm),
+        .ramp_run (ramp_run),
+        .inj      (inj),
+        .tp_rst   (tp_rst),
+        .trim     (trim),
+        .comp     (comp)
+    );
+
+    initial begin
+        #(CLK_PHASE);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2);
+            clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
+    // reset, released at the bench's release time after the next 10 us mark,
+    // so that the clock phase is the bench's
+    task automatic restart(input logic calibrate, input logic [4:0] setting);
+        real start;
+        rst_n = 1'b0;
+        cal_en = calibrate;
+        trim_set = setting;
+        channel.quiet();
+        start = $ceil($realtime / 10000.0) * 10000.0;
+        #(start + RELEASE - $realtime);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic convert(input real charge, output int result);
+        channel.particle(charge);
+        @(posedge valid);
+        #1 result = code;
+    endtask
+
+    function automatic real error_pct(input int value);
+        return 100.0 * ((value > TARGET) ? value - TARGET : TARGET - value) / TARGET;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Calibration
+    // ------------------------------------------------------------------------
+    int trials = 0;
+
+    always @(posedge valid) if (cal_busy) begin
+        trials++;
+        $display("trial %0d at trim %0d: code %0d", trials, trim, code);
+    end
+
+    task automatic calibrate(output int chosen);
+        restart(1'b1, 5'd16);
+        wait (cal_busy);
+        wait (!cal_busy);
+        chosen = trim;
+        $display("cal_trim = %0d", trim);
+        $display("cal_pinned = %0d", cal_pinned);
+        $display("cal_trials = %0d", trials);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // INL
+    // ------------------------------------------------------------------------
+    // Each code's lower transition is the least charge that reaches it, found
+    // on a sweep in steps of an eighth of a code. The charge before each
+    // conversion is forgotten once it is held, so every point starts from a
+    // settled baseline.
+    localparam real INL_LOW  = 0.5;
+    localparam real INL_HIGH = 7.5;
+    localparam real INL_STEP = 0.004;
+
+    real transition [256];
+
+    task automatic sweep_inl();
+        int  first_code, last_code, value;
+        real lsb, worst_inl, worst_dnl, deviation, width;
+        first_code = -1;
+        last_code = -1;
+        for (real charge = INL_LOW; charge <= INL_HIGH + 1.0e-9; charge += INL_STEP) begin
+            fork
+                begin @(posedge pdh_hold); #1 channel.quiet(); end
+            join_none
+            convert(charge, value);
+            if (first_code < 0) begin
+                first_code = value;
+                last_code = value;
+            end
+            while (last_code < value) begin
+                last_code++;
+                transition[last_code] = charge;
+            end
+            repeat (60) @(posedge clk);
+        end
+        first_code++;
+        if (last_code - first_code < 10) $fatal(1, "INL sweep spans %0d codes", last_code - first_code);
+        lsb = (transition[last_code] - transition[first_code]) / (last_code - first_code);
+        worst_inl = 0.0;
+        worst_dnl = 0.0;
+        for (int k = first_code; k <= last_code; k++) begin
+            deviation = (transition[k] - transition[first_code]) / lsb - (k - first_code);
+            if (deviation < 0.0) deviation = -deviation;
+            if (deviation > worst_inl) worst_inl = deviation;
+            if (k < last_code) begin
+                width = (transition[k+1] - transition[k]) / lsb - 1.0;
+                if (width < 0.0) width = -width;
+                if (width > worst_dnl) worst_dnl = width;
+            end
+        end
+        $display("inl_lsb = %0.4f", worst_inl);
+        $display("dnl_lsb = %0.4f", worst_dnl);
+        $display("inl_codes = %0d", last_code - first_code + 1);
+        $display("inl_fc_per_lsb = %0.5f", lsb);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Modes
+    // ------------------------------------------------------------------------
+    initial begin
+        string mode;
+        int    setting, chosen, value;
+        real   charge, second_charge;
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
+
+        if (mode == "code") begin
+            if (!$value$plusargs("trim=%d", setting)) $fatal(1, "no +trim");
+            if (!$value$plusargs("charge=%f", charge)) $fatal(1, "no +charge");
+            channel.noise_on = 1'b0;
+            restart(1'b0, 5'(setting));
+            #(FIRST - $realtime);
+            convert(charge, value);
+            $display("code_first = %0d", value);
+            if ($value$plusargs("charge2=%f", second_charge)) begin
+                #(SECOND - $realtime);
+                convert(second_charge, value);
+                $display("code_second = %0d", value);
+            end
+
+        end else if (mode == "calibrate") begin
+            calibrate(chosen);
+
+        end else if (mode == "model") begin
+            calibrate(chosen);
+            repeat (100) @(posedge clk);
+            convert(4.0, value);
+            $display("code_cal = %0d", value);
+            $display("cal_error_pct = %0.4f", error_pct(value));
+
+            restart(1'b0, 5'd16);
+            #(FIRST - RELEASE);
+            convert(4.0, value);
+            $display("code_mid = %0d", value);
+            $display("untrimmed_error_pct = %0.4f", error_pct(value));
+
+            channel.noise_on = 1'b0;
+            restart(1'b0, 5'(chosen));
+            #(FIRST - RELEASE);
+            sweep_inl();
+
+        end else $fatal(1, "unknown +mode=%s", mode);
+
+        $display("model_done = 1");
+        $finish;
+    end
+
+endmodule
