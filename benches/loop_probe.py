@@ -20,6 +20,10 @@ import os
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from measure import ngspice  # noqa: E402
+
 
 class ProbeError(RuntimeError):
     pass
@@ -70,17 +74,7 @@ def main():
 
     with open(netlist) as handle:
         text, _ = split_terminal(handle.read(), cell, nets, terminal)
-    with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(text)
-    with open(header) as handle:
-        header_text = handle.read()
-    with open(os.path.join(folder, "header.spice"), "w") as out:
-        out.write(header_text)
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    init += [f"osdi '{pdk}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(init) + "\n")
+    ngspice.prepare(folder, header, text)
     with open(deck) as handle, open(os.path.join(folder, "run.sp"), "w") as out:
         out.write(handle.read())
 

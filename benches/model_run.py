@@ -30,7 +30,6 @@ from measure.enc import DataError, read_noise  # noqa: E402
 MODEL_SOURCES = ("rtl/popsca_ctrl.sv", "model/popsca_model.sv", "model/popsca_model_tb.sv")
 LOGIC_SOURCES = ("rtl/popsca_ctrl.sv", "model/popsca_model.sv", "model/popsca_logic_tb.sv")
 CHANNEL_DECK = "benches/channel_mid_trim.sp"
-FULL_SCALE = 128.0
 
 
 class BenchError(RuntimeError):

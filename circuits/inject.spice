@@ -10,23 +10,24 @@ XINVR  TPRSTB TPRST  VDD VSS sg13g2_inv_1
 
 * ---------------------------------------------------------------- current
 * The charge is I*t*Ctest/(Cx+Ctest+Cw), so I is set to 0.46 uA from the
-* 5 uA reference: 1/5 in the NMOS mirror, then 44/96 in the PMOS mirror.
-* The 4 % above 0.44 uA makes up for the wire and switch load on TP and for
-* the bias output at the stacked diode's level. 22/48 read 4.11 fC at
-* fast_hot once Ctest was drawn, and the same ratio with twice the fingers
-* reads 1 % less, inside the 2 % window at every corner.
-* reference diode, five 1 um fingers
-XMND   IBL    IBL    VSS VSS sg13_lv_nmos w=5u  l=2u ng=5  as=1.0p  ad=1.0p  ps=12u  pd=12u
+* 5 uA reference: 1/5 in the NMOS mirror, then 44/97 in the PMOS mirror.
+* The 3 % above 0.44 uA makes up for the wire and switch load on TP and for
+* the bias output at the stacked diode's level. Every mirror device is
+* 16 um long, because the test charge sets the calibrated gain and its
+* mismatch goes straight into the 4 fC code: at L 2 um the one-finger NMOS
+* output gave 6 % sigma over eight samples.
+* reference diode, five 8 um fingers
+XMND   IBL    IBL    VSS VSS sg13_lv_nmos w=40u l=16u ng=5  as=8.0p  ad=8.0p  ps=82u   pd=82u
 * stacked diode sets the cascode gate one Vgs above
-XMNDC  IB     IB     IBL VSS sg13_lv_nmos w=5u  l=2u ng=5  as=1.0p  ad=1.0p  ps=12u  pd=12u
-* one finger, 1 uA
-XMNM   NC     IBL    VSS VSS sg13_lv_nmos w=1u  l=2u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNDC  IB     IB     IBL VSS sg13_lv_nmos w=40u l=16u ng=5  as=8.0p  ad=8.0p  ps=82u   pd=82u
+* one 8 um finger, 1 uA
+XMNM   NC     IBL    VSS VSS sg13_lv_nmos w=8u  l=16u ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * cascode holds the mirror drain at the diode level; 18 % error without it
-XMNC   PD     IB     NC  VSS sg13_lv_nmos w=1u  l=2u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS diode, 96 fingers; L 4 um for matching
-XMPD   PD     PD     VDD VDD sg13_lv_pmos w=96u l=4u ng=96 as=19.2p ad=19.2p ps=232u pd=232u
+XMNC   PD     IB     NC  VSS sg13_lv_nmos w=8u  l=16u ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* PMOS diode, 97 fingers; 96 read 1.1 % high at every corner
+XMPD   PD     PD     VDD VDD sg13_lv_pmos w=97u l=16u ng=97 as=19.4p ad=19.4p ps=234u pd=234u
 * 44 fingers, 0.46 uA
-XMPO   SRC    PD     VDD VDD sg13_lv_pmos w=44u l=4u ng=44 as=8.8p  ad=8.8p  ps=106u pd=106u
+XMPO   SRC    PD     VDD VDD sg13_lv_pmos w=44u l=16u ng=44 as=8.8p  ad=8.8p  ps=106u pd=106u
 
 * ---------------------------------------------------------------- steering
 * The mirror runs all the time and is steered, so the pulse starts at full

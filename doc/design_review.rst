@@ -70,8 +70,9 @@ release. "Pending" rows stand in the sign-off pending list.
      - The trim window was inverted.
      - serious
      - Window 98 to 157 at trim 16.
-     - model bench, not built
-     - pending
+     - model bench prints the trim-16 code and the chosen trim at every
+       corner; own row cal_not_pinned fails on a trim pinned at 0 or 31
+     - met
    * - R7
      - The controller had no trim input.
      - serious
@@ -82,9 +83,10 @@ release. "Pending" rows stand in the sign-off pending list.
    * - R8
      - 3 us of settling after a calibration trial is shorter than tau_f.
      - serious
-     - 2000-cycle wait after each trial; the model takes tau_f.
-     - calibration search, not built
-     - pending
+     - 2000-cycle wait after each trial; the model takes tau_f and the
+       undershoot from the block runs of its corner.
+     - settle bench; model and logic benches run the search on the model
+     - met
    * - R9
      - Re-arm with the ramp still at VSTART leaves COMP high.
      - serious
@@ -101,10 +103,10 @@ release. "Pending" rows stand in the sign-off pending list.
    * - R11
      - The ngspice power figure cannot include the co-simulated logic.
      - minor
-     - The power row covers transistors. The datasheet will add the flow's
+     - The power row covers transistors. The datasheet adds the flow's
        logic power.
-     - power row; flow not built
-     - open
+     - power row; flow bench power report in the datasheet
+     - met
    * - R12
      - Mf at 40 MOhm needs L beyond the model's range.
      - minor

@@ -273,3 +273,12 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    Mf's restoring current saturates on large steps, and the ramp and
    comparator add little to it (DNL 0.12 LSB). The inl row stays pending
    with the fixes listed for frontend_linearity.
+6. **Calibration error of 7 % under mismatch.** Over the eight mismatch
+   samples of the model bench the test charge spread from 3.80 to
+   4.39 fC (sigma 6 %), and six samples missed the cal_error row by up to
+   7.0 %. Calibration makes the test charge read 128, so its error goes
+   straight into every code. The inject cell's NMOS mirror output was one
+   1 um by 2 um finger. Every mirror device of the inject cell is now
+   16 um long at its old W/L, which gave 4.01 to 4.09 fC (sigma 0.9 %) on
+   the inject bench, and the PMOS diode got a 97th finger to take out the
+   1.1 % by which the longer mirror read high at every corner.

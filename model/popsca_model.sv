@@ -96,6 +96,8 @@ module popsca_model (
         shape_peak = 0.0;
         for (real age = 0.0; age < 6.0 * shaper_tau_ns; age += STEP)
             if (crrc(age) > shape_peak) shape_peak = crrc(age);
+        $display("popsca_model: peaking %0.0f ns, tau_f %0.2f us, ENC %0.0f e (%0.2f mV at the hold), VTHR %0.3f V, test charge %0.3f fC",
+                 tpeak_ns, tauf_us, enc_e, noise_mv, vthr_v, inject_fc);
     end
 
     // ------------------------------------------------------------------------
