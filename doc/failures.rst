@@ -281,4 +281,15 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    1 um by 2 um finger. Every mirror device of the inject cell is now
    16 um long at its old W/L, which gave 4.01 to 4.09 fC (sigma 0.9 %) on
    the inject bench, and the PMOS diode got a 97th finger to take out the
-   1.1 % by which the longer mirror read high at every corner.
+   1.1 % by which the longer mirror read high at every corner. The inject
+   bench then read 4.000, 4.006 and 4.004 fC at tt, slow_cold and
+   fast_hot, and the model's test charge 3.97 to 4.05 fC over the eight
+   samples.
+7. **Calibration error of one noisy conversion.** With the new mirror,
+   sample 7 still missed cal_error_mismatch at 3.1 %, by one code. The
+   figure was a single conversion after the search, which carries the
+   model's noise draw of about 1.3 LSB rms on top of the trim's error of
+   up to one 1.5 % step. The figure is now the mean code of 16
+   conversions at the chosen trim, and the error before trim the mean of
+   16 at trim 16. Run on the same nine parameter sets, the error after
+   calibration read 0.05 to 2.2 %.

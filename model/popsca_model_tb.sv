@@ -6,8 +6,8 @@
 // +mode=code       CAL_EN low at +trim, noise off, +charge and +charge2 at
 //                  the whole-channel bench's times
 // +mode=calibrate  CAL_EN high, noise on, prints the trim it chose
-// +mode=model      calibration, 4 fC after it and at trim 16, then the INL
-//                  sweep at the calibrated trim with noise off
+// +mode=model      calibration, the mean 4 fC code after it and at trim 16,
+//                  then the INL sweep at the calibrated trim with noise off
 module popsca_model_tb;
 
     // ------------------------------------------------------------------------
@@ -99,9 +99,29 @@ module popsca_model_tb;
         #1 result = code;
     endtask
 
-    function automatic real error_pct(input int value);
+    function automatic real error_pct(input real value);
         return 100.0 * ((value > TARGET) ? value - TARGET : TARGET - value) / TARGET;
     endfunction
+
+    // The error of a trim is that of its mean code. One conversion carries
+    // the noise draw of about 1.3 LSB rms, so the code is averaged over
+    // MEAN_COUNT conversions, each from a settled baseline, as a test of the
+    // chip would average it.
+    localparam int MEAN_COUNT = 16;
+
+    task automatic mean_code(input real charge, output real mean);
+        int value;
+        mean = 0.0;
+        repeat (MEAN_COUNT) begin
+            fork
+                begin @(posedge pdh_hold); #1 channel.quiet(); end
+            join_none
+            convert(charge, value);
+            mean += value;
+            repeat (60) @(posedge clk);
+        end
+        mean = mean / MEAN_COUNT;
+    endtask
 
     // ------------------------------------------------------------------------
     // Calibration
@@ -183,7 +203,7 @@ module popsca_model_tb;
     initial begin
         string mode;
         int    setting, chosen, value;
-        real   charge, second_charge;
+        real   charge, second_charge, mean;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
 
         if (mode == "code") begin
@@ -206,15 +226,15 @@ module popsca_model_tb;
         end else if (mode == "model") begin
             calibrate(chosen);
             repeat (100) @(posedge clk);
-            convert(4.0, value);
-            $display("code_cal = %0d", value);
-            $display("cal_error_pct = %0.4f", error_pct(value));
+            mean_code(4.0, mean);
+            $display("code_cal = %0.4f", mean);
+            $display("cal_error_pct = %0.4f", error_pct(mean));
 
             restart(1'b0, 5'd16);
             #(FIRST - RELEASE);
-            convert(4.0, value);
-            $display("code_mid = %0d", value);
-            $display("untrimmed_error_pct = %0.4f", error_pct(value));
+            mean_code(4.0, mean);
+            $display("code_mid = %0.4f", mean);
+            $display("untrimmed_error_pct = %0.4f", error_pct(mean));
 
             channel.noise_on = 1'b0;
             restart(1'b0, 5'(chosen));
