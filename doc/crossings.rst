@@ -9,7 +9,7 @@ cells on the schematic. Row verdicts are those that `signoff sim` printed for
 the specification's and the project's own rows, except rows that the
 configuration holds at named corners only. A run that printed no figures or
 ended in an error is listed as failed, and a missed row as missed. The runs
-were made by `make crossings` on commit a1a255b.
+were made by `make crossings` on commit 3d2379b with uncommitted changes.
 
 1 Corners
 ---------
@@ -64,21 +64,21 @@ The figures each bench printed, and each row's verdict, are listed by bench.
 bias and csa, bench csa_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/csa_loop.slow_hot_low): mf_vg=0.42588, mf_vsg=0.26517, mf_vds=0.029882, in_vsg=0.38895, out_v=0.66116, csa_ua=431.5, rf_static_mohm=29.882, rfb_kohm_reset=1031.2, pm_deg_reset=76.897, ugf_mhz_reset=9.7945, loop_gain_db_reset=76.677, rfb_kohm_armed=19169, pm_deg_armed=72.678, ugf_mhz_armed=18.187, loop_gain_db_armed=73.807, pm_deg=72.678, ugf_mhz=18.187, loop_gain_db=73.807, rf_mohm=19.169, outbase=0.66116, outfirst=0.6582, tlevel=4.5291e-06, tail_mv=2.9571, tauf_us=2.029
+- slow_hot_low (ran, run folder build/crossings/runs/csa_loop.slow_hot_low): mf_vg=0.42588, mf_vsg=0.26517, mf_vds=0.029882, in_vsg=0.38895, out_v=0.66116, csa_ua=431.5, rf_static_mohm=29.882, rfb_kohm_reset=1031.2, pm_deg_reset=76.897, ugf_mhz_reset=9.7945, loop_gain_db_reset=76.677, rfb_kohm_armed=19169, pm_deg_armed=72.678, ugf_mhz_armed=18.187, loop_gain_db_armed=73.807, pm_deg=72.678, ugf_mhz=18.187, loop_gain_db=73.807, rf_mohm=19.169, outbase=0.66116, outfirst=0.6582, tlevel=4.5307e-06, tail_mv=2.9572, tauf_us=2.0307
   Row csa_phase_margin: met on the schematic: 72.678 deg (at least 55) at slow_hot_low
-  Row tauf: met on the schematic: 2.02905 us (at most 7) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/csa_loop.fast_cold_high): mf_vg=0.66878, mf_vsg=0.27761, mf_vds=0.01817, in_vsg=0.37361, out_v=0.92822, csa_ua=442.09, rf_static_mohm=18.17, rfb_kohm_reset=449.91, pm_deg_reset=67.879, ugf_mhz_reset=14.498, loop_gain_db_reset=83.197, rfb_kohm_armed=11997, pm_deg_armed=63.477, ugf_mhz_armed=27.088, loop_gain_db_armed=82.753, pm_deg=63.477, ugf_mhz=27.088, loop_gain_db=82.753, rf_mohm=11.997, outbase=0.92823, outfirst=0.92648, tlevel=3.529e-06, tail_mv=1.7441, tauf_us=1.029
+  Row tauf: met on the schematic: 2.03071 us (at most 7) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/csa_loop.fast_cold_high): mf_vg=0.66878, mf_vsg=0.27761, mf_vds=0.01817, in_vsg=0.37361, out_v=0.92822, csa_ua=442.09, rf_static_mohm=18.17, rfb_kohm_reset=449.91, pm_deg_reset=67.879, ugf_mhz_reset=14.498, loop_gain_db_reset=83.197, rfb_kohm_armed=11997, pm_deg_armed=63.477, ugf_mhz_armed=27.088, loop_gain_db_armed=82.753, pm_deg=63.477, ugf_mhz=27.088, loop_gain_db=82.753, rf_mohm=11.997, outbase=0.92823, outfirst=0.92648, tlevel=3.5316e-06, tail_mv=1.7453, tauf_us=1.0316
   Row csa_phase_margin: met on the schematic: 63.477 deg (at least 55) at fast_cold_high
-  Row tauf: met on the schematic: 1.02903 us (at most 7) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/csa_loop.fast_hot_low): mf_vg=0.62113, mf_vsg=0.17073, mf_vds=0.023048, in_vsg=0.28813, out_v=0.76882, csa_ua=426.78, rf_static_mohm=23.048, rfb_kohm_reset=748.7, pm_deg_reset=69.762, ugf_mhz_reset=7.1375, loop_gain_db_reset=57.57, rfb_kohm_armed=16386, pm_deg_armed=72.339, ugf_mhz_armed=12.7, loop_gain_db_armed=48.567, pm_deg=69.762, ugf_mhz=12.7, loop_gain_db=48.567, rf_mohm=16.386, outbase=0.76882, outfirst=0.76644, tlevel=4.0513e-06, tail_mv=2.3805, tauf_us=1.5513
+  Row tauf: met on the schematic: 1.03159 us (at most 7) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/csa_loop.fast_hot_low): mf_vg=0.62113, mf_vsg=0.17074, mf_vds=0.023048, in_vsg=0.28813, out_v=0.76882, csa_ua=426.78, rf_static_mohm=23.048, rfb_kohm_reset=748.7, pm_deg_reset=69.762, ugf_mhz_reset=7.1375, loop_gain_db_reset=57.57, rfb_kohm_armed=16386, pm_deg_armed=72.339, ugf_mhz_armed=12.7, loop_gain_db_armed=48.567, pm_deg=69.762, ugf_mhz=12.7, loop_gain_db=48.567, rf_mohm=16.386, outbase=0.76882, outfirst=0.76644, tlevel=4.054e-06, tail_mv=2.3817, tauf_us=1.554
   Row csa_phase_margin: met on the schematic: 69.7621 deg (at least 55) at fast_hot_low
-  Row tauf: met on the schematic: 1.55129 us (at most 7) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/csa_loop.slow_cold_bcs): mf_vg=0.23605, mf_vsg=0.37315, mf_vds=0.021938, in_vsg=0.4708, out_v=0.58726, csa_ua=439.34, rf_static_mohm=21.938, rfb_kohm_reset=741.49, pm_deg_reset=74.539, ugf_mhz_reset=13.649, loop_gain_db_reset=80.731, rfb_kohm_armed=13630, pm_deg_armed=68.213, ugf_mhz_armed=24.875, loop_gain_db_armed=82.681, pm_deg=68.213, ugf_mhz=24.875, loop_gain_db=82.681, rf_mohm=13.63, outbase=0.58726, outfirst=0.58498, tlevel=3.625e-06, tail_mv=2.2749, tauf_us=1.125
+  Row tauf: met on the schematic: 1.55398 us (at most 7) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/csa_loop.slow_cold_bcs): mf_vg=0.23605, mf_vsg=0.37315, mf_vds=0.021938, in_vsg=0.4708, out_v=0.58726, csa_ua=439.34, rf_static_mohm=21.938, rfb_kohm_reset=741.49, pm_deg_reset=74.539, ugf_mhz_reset=13.649, loop_gain_db_reset=80.731, rfb_kohm_armed=13630, pm_deg_armed=68.213, ugf_mhz_armed=24.875, loop_gain_db_armed=82.681, pm_deg=68.213, ugf_mhz=24.875, loop_gain_db=82.681, rf_mohm=13.63, outbase=0.58726, outfirst=0.58498, tlevel=3.6285e-06, tail_mv=2.2778, tauf_us=1.1285
   Row csa_phase_margin: met on the schematic: 68.2128 deg (at least 55) at slow_cold_bcs
-  Row tauf: met on the schematic: 1.12496 us (at most 7) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/csa_loop.fast_hot_wcs): mf_vg=0.87111, mf_vsg=0.16134, mf_vds=0.013442, in_vsg=0.28755, out_v=1.019, csa_ua=438.06, rf_static_mohm=13.442, rfb_kohm_reset=653.28, pm_deg_reset=68.245, ugf_mhz_reset=7.3466, loop_gain_db_reset=55.626, rfb_kohm_armed=19925, pm_deg_armed=73.223, ugf_mhz_armed=11.985, loop_gain_db_armed=44.163, pm_deg=68.245, ugf_mhz=11.985, loop_gain_db=44.163, rf_mohm=19.925, outbase=1.019, outfirst=1.0166, tlevel=4.6298e-06, tail_mv=2.414, tauf_us=2.1298
+  Row tauf: met on the schematic: 1.1285 us (at most 7) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/csa_loop.fast_hot_wcs): mf_vg=0.87111, mf_vsg=0.16134, mf_vds=0.013443, in_vsg=0.28755, out_v=1.019, csa_ua=438.06, rf_static_mohm=13.443, rfb_kohm_reset=653.28, pm_deg_reset=68.245, ugf_mhz_reset=7.3466, loop_gain_db_reset=55.626, rfb_kohm_armed=19925, pm_deg_armed=73.223, ugf_mhz_armed=11.985, loop_gain_db_armed=44.163, pm_deg=68.245, ugf_mhz=11.985, loop_gain_db=44.163, rf_mohm=19.925, outbase=1.019, outfirst=1.0166, tlevel=4.6276e-06, tail_mv=2.417, tauf_us=2.1276
   Row csa_phase_margin: met on the schematic: 68.2454 deg (at least 55) at fast_hot_wcs
-  Row tauf: met on the schematic: 2.12981 us (at most 7) at fast_hot_wcs
+  Row tauf: met on the schematic: 2.12757 us (at most 7) at fast_hot_wcs
 
 csa booster, bench csa_boost_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -97,16 +97,16 @@ csa booster, bench csa_boost_loop
 start-up, bench startup
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/startup.slow_hot_low): vgfrelease=0.35671, outend=0.66115, outlow=0.65702, outhigh=0.69189, out_dip_mv=4.1302, out_rise_mv=30.735, vgfend=0.42586, shoend=0.34978, vgfearly=0.42588, shoearly=0.34978, vgf_creep_mv=0.0205, sho_creep_mv=0, vgf_settle_us=25.145, sho_settle_us=34.645, settled=1, settle_us=34.645
-  Row startup: met on the schematic: 34.6452 us (at most 50) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/startup.fast_cold_high): vgfrelease=0.61651, outend=0.92823, outlow=0.82232, outhigh=0.95126, out_dip_mv=105.91, out_rise_mv=23.028, vgfend=0.66879, shoend=0.34972, vgfearly=0.66879, shoearly=0.34971, vgf_creep_mv=0.0006, sho_creep_mv=0.0118, vgf_settle_us=24.004, sho_settle_us=29.644, settled=1, settle_us=29.644
-  Row startup: met on the schematic: 29.6437 us (at most 50) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/startup.fast_hot_low): vgfrelease=0.55393, outend=0.76884, outlow=0.69612, outhigh=0.79525, out_dip_mv=72.72, out_rise_mv=26.419, vgfend=0.62115, shoend=0.34958, vgfearly=0.62115, shoearly=0.34958, vgf_creep_mv=0.0004, sho_creep_mv=0.0012, vgf_settle_us=25.107, sho_settle_us=33.764, settled=1, settle_us=33.764
-  Row startup: met on the schematic: 33.7644 us (at most 50) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/startup.slow_cold_bcs): vgfrelease=0.18504, outend=0.58725, outlow=0.58451, outhigh=0.6087, out_dip_mv=2.7446, out_rise_mv=21.45, vgfend=0.23605, shoend=0.34989, vgfearly=0.23605, shoearly=0.34989, vgf_creep_mv=0.0085, sho_creep_mv=0.0022, vgf_settle_us=30.814, sho_settle_us=34.315, settled=1, settle_us=34.315
-  Row startup: met on the schematic: 34.3145 us (at most 50) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/startup.fast_hot_wcs): vgfrelease=0.79608, outend=1.019, outlow=0.88739, outhigh=1.0409, out_dip_mv=131.58, out_rise_mv=21.925, vgfend=0.87107, shoend=0.34954, vgfearly=0.87107, shoearly=0.34954, vgf_creep_mv=0.0003, sho_creep_mv=0, vgf_settle_us=26.294, sho_settle_us=28.986, settled=1, settle_us=28.986
-  Row startup: met on the schematic: 28.9861 us (at most 50) at fast_hot_wcs
+- slow_hot_low (ran, run folder build/crossings/runs/startup.slow_hot_low): vgfrelease=0.35671, outend=0.66115, outlow=0.65702, outhigh=0.69189, out_dip_mv=4.1276, out_rise_mv=30.738, vgfend=0.42586, shoend=0.34979, vgfearly=0.42588, shoearly=0.34978, vgf_creep_mv=0.0203, sho_creep_mv=0.0086, vgf_settle_us=25.15, sho_settle_us=34.65, settled=1, settle_us=34.65
+  Row startup: met on the schematic: 34.6498 us (at most 50) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/startup.fast_cold_high): vgfrelease=0.61651, outend=0.92823, outlow=0.82233, outhigh=0.95126, out_dip_mv=105.91, out_rise_mv=23.029, vgfend=0.66879, shoend=0.34972, vgfearly=0.66879, shoearly=0.34971, vgf_creep_mv=0.0005, sho_creep_mv=0.013, vgf_settle_us=24.005, sho_settle_us=29.632, settled=1, settle_us=29.632
+  Row startup: met on the schematic: 29.6319 us (at most 50) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/startup.fast_hot_low): vgfrelease=0.55393, outend=0.76883, outlow=0.69612, outhigh=0.79525, out_dip_mv=72.715, out_rise_mv=26.424, vgfend=0.62115, shoend=0.34958, vgfearly=0.62115, shoearly=0.34957, vgf_creep_mv=0.0003, sho_creep_mv=0.0032, vgf_settle_us=25.113, sho_settle_us=33.77, settled=1, settle_us=33.77
+  Row startup: met on the schematic: 33.7702 us (at most 50) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/startup.slow_cold_bcs): vgfrelease=0.18504, outend=0.58725, outlow=0.58451, outhigh=0.6087, out_dip_mv=2.7414, out_rise_mv=21.451, vgfend=0.23604, shoend=0.34989, vgfearly=0.23606, shoearly=0.3499, vgf_creep_mv=0.0126, sho_creep_mv=0.0119, vgf_settle_us=30.916, sho_settle_us=34.416, settled=1, settle_us=34.416
+  Row startup: met on the schematic: 34.4162 us (at most 50) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/startup.fast_hot_wcs): vgfrelease=0.79608, outend=1.019, outlow=0.88739, outhigh=1.0409, out_dip_mv=131.58, out_rise_mv=21.924, vgfend=0.87107, shoend=0.34954, vgfearly=0.87107, shoearly=0.34954, vgf_creep_mv=0.0001, sho_creep_mv=0.0008, vgf_settle_us=26.3, sho_settle_us=29, settled=1, settle_us=29
+  Row startup: met on the schematic: 28.9999 us (at most 50) at fast_hot_wcs
 
 shaper, bench shaper_loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -125,23 +125,23 @@ shaper, bench shaper_loop
 front end, bench peaking
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/peaking.slow_hot_low): tpk=1.4997e-06, shob=0.34974, shop=0.57997, pdob=0.35336, pdop=0.58335, outb=0.66116, out1=0.62401, out2=0.62493, icref=-1.0001e-07, tpeak_ns=499.68, csa_step_ratio=0.94064, hold_mv_per_fc=57.498, shaper_mv_per_fc=57.557
-  Row peaking_time: met on the schematic: 499.677 ns (at least 375, at most 625) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/peaking.fast_cold_high): tpk=1.4453e-06, shob=0.34962, shop=0.58639, pdob=0.35478, pdop=0.59099, outb=0.92822, out1=0.89087, out2=0.8928, icref=-9.9962e-08, tpeak_ns=445.27, csa_step_ratio=0.95843, hold_mv_per_fc=59.054, shaper_mv_per_fc=59.191
-  Row peaking_time: met on the schematic: 445.271 ns (at least 375, at most 625) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/peaking.fast_hot_low): tpk=1.4801e-06, shob=0.34952, shop=0.57662, pdob=0.35346, pdop=0.58056, outb=0.76882, out1=0.73173, out2=0.73317, icref=-1.0001e-07, tpeak_ns=480.07, csa_step_ratio=0.9456, hold_mv_per_fc=56.773, shaper_mv_per_fc=56.774
-  Row peaking_time: met on the schematic: 480.067 ns (at least 375, at most 625) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/peaking.slow_cold_bcs): tpk=1.389e-06, shob=0.34984, shop=0.61208, pdob=0.35461, pdop=0.61628, outb=0.58726, out1=0.54645, out2=0.54798, icref=-9.0149e-08, tpeak_ns=389.03, csa_step_ratio=0.93759, hold_mv_per_fc=65.416, shaper_mv_per_fc=65.56
-  Row peaking_time: met on the schematic: 389.027 ns (at least 375, at most 625) at slow_cold_bcs
-- fast_hot_wcs (ran, run folder build/crossings/runs/peaking.fast_hot_wcs): tpk=1.5629e-06, shob=0.34948, shop=0.55647, pdob=0.35426, pdop=0.56157, outb=1.019, out1=0.98511, out2=0.98625, icref=-1.0982e-07, tpeak_ns=562.85, csa_step_ratio=0.94663, hold_mv_per_fc=51.826, shaper_mv_per_fc=51.748
-  Row peaking_time: met on the schematic: 562.852 ns (at least 375, at most 625) at fast_hot_wcs
+- slow_hot_low (ran, run folder build/crossings/runs/peaking.slow_hot_low): tpk=1.4997e-06, shob=0.34975, shop=0.57997, pdob=0.35337, pdop=0.58336, outb=0.66116, out1=0.62401, out2=0.62493, icref=-1.0001e-07, tpeak_ns=499.68, csa_step_ratio=0.94064, hold_mv_per_fc=57.498, shaper_mv_per_fc=57.556
+  Row peaking_time: met on the schematic: 499.681 ns (at least 375, at most 625) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/peaking.fast_cold_high): tpk=1.4453e-06, shob=0.34962, shop=0.58638, pdob=0.35477, pdop=0.59099, outb=0.92822, out1=0.89087, out2=0.8928, icref=-9.9962e-08, tpeak_ns=445.28, csa_step_ratio=0.95844, hold_mv_per_fc=59.054, shaper_mv_per_fc=59.191
+  Row peaking_time: met on the schematic: 445.279 ns (at least 375, at most 625) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/peaking.fast_hot_low): tpk=1.4801e-06, shob=0.34952, shop=0.57662, pdob=0.35346, pdop=0.58056, outb=0.76882, out1=0.73173, out2=0.73317, icref=-1.0001e-07, tpeak_ns=480.08, csa_step_ratio=0.94562, hold_mv_per_fc=56.773, shaper_mv_per_fc=56.775
+  Row peaking_time: met on the schematic: 480.077 ns (at least 375, at most 625) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/peaking.slow_cold_bcs): tpk=1.389e-06, shob=0.34982, shop=0.61207, pdob=0.3546, pdop=0.61627, outb=0.58726, out1=0.54645, out2=0.54798, icref=-9.0149e-08, tpeak_ns=389.04, csa_step_ratio=0.93759, hold_mv_per_fc=65.417, shaper_mv_per_fc=65.561
+  Row peaking_time: met on the schematic: 389.044 ns (at least 375, at most 625) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/peaking.fast_hot_wcs): tpk=1.5628e-06, shob=0.34948, shop=0.55647, pdob=0.35427, pdop=0.56156, outb=1.019, out1=0.98511, out2=0.98625, icref=-1.0982e-07, tpeak_ns=562.84, csa_step_ratio=0.94665, hold_mv_per_fc=51.824, shaper_mv_per_fc=51.746
+  Row peaking_time: met on the schematic: 562.842 ns (at least 375, at most 625) at fast_hot_wcs
 
 pdh, bench pdh_loop
 ~~~~~~~~~~~~~~~~~~~
 
 - slow_hot_low (ran, run folder build/crossings/runs/pdh_loop.slow_hot_low): sho_v_1000na_350mv=0.34978, charger_na_1000na_350mv=969.64, track_offset_mv_1000na_350mv=-13.026, pm_deg_1000na_350mv=63.841, ugf_mhz_1000na_350mv=6.3049, sho_v_1000na_600mv=0.6008, charger_na_1000na_600mv=1067.9, track_offset_mv_1000na_600mv=-15.015, pm_deg_1000na_600mv=65.561, ugf_mhz_1000na_600mv=6.271, sho_v_1000na_850mv=0.85973, charger_na_1000na_850mv=1138.2, track_offset_mv_1000na_850mv=-61.932, pm_deg_1000na_850mv=82.534, ugf_mhz_1000na_850mv=2.3579, sho_v_500na_350mv=0.34978, charger_na_500na_350mv=407.61, track_offset_mv_500na_350mv=-4.653, pm_deg_500na_350mv=61.17, ugf_mhz_500na_350mv=5.8852, sho_v_500na_600mv=0.6008, charger_na_500na_600mv=450.72, track_offset_mv_500na_600mv=-5.6034, pm_deg_500na_600mv=62.898, ugf_mhz_500na_600mv=5.8357, sho_v_500na_850mv=0.85973, charger_na_500na_850mv=484.64, track_offset_mv_500na_850mv=-29.942, pm_deg_500na_850mv=83.844, ugf_mhz_500na_850mv=1.507 and 54 more
   Row pdh_phase_margin: met on the schematic: 60.3143 deg (at least 45) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/pdh_loop.fast_cold_high): sho_v_1000na_350mv=0.3497, charger_na_1000na_350mv=972.56, track_offset_mv_1000na_350mv=-4.6694, pm_deg_1000na_350mv=54.859, ugf_mhz_1000na_350mv=10.964, sho_v_1000na_600mv=0.5995, charger_na_1000na_600mv=1089.4, track_offset_mv_1000na_600mv=-5.3413, pm_deg_1000na_600mv=54.563, ugf_mhz_1000na_600mv=11.553, sho_v_1000na_850mv=0.84994, charger_na_1000na_850mv=1188, track_offset_mv_1000na_850mv=-6.1791, pm_deg_1000na_850mv=56.716, ugf_mhz_1000na_850mv=11.24, sho_v_500na_350mv=0.3497, charger_na_500na_350mv=407.94, track_offset_mv_500na_350mv=-0.023711, pm_deg_500na_350mv=51.542, ugf_mhz_500na_350mv=10.098, sho_v_500na_600mv=0.5995, charger_na_500na_600mv=458.21, track_offset_mv_500na_600mv=-0.33575, pm_deg_500na_600mv=51.162, ugf_mhz_500na_600mv=10.7, sho_v_500na_850mv=0.84994, charger_na_500na_850mv=500.78, track_offset_mv_500na_850mv=-0.55161, pm_deg_500na_850mv=53.204, ugf_mhz_500na_850mv=10.481 and 54 more
+- fast_cold_high (ran, run folder build/crossings/runs/pdh_loop.fast_cold_high): sho_v_1000na_350mv=0.3497, charger_na_1000na_350mv=972.56, track_offset_mv_1000na_350mv=-4.6694, pm_deg_1000na_350mv=54.859, ugf_mhz_1000na_350mv=10.964, sho_v_1000na_600mv=0.5995, charger_na_1000na_600mv=1089.4, track_offset_mv_1000na_600mv=-5.3413, pm_deg_1000na_600mv=54.563, ugf_mhz_1000na_600mv=11.553, sho_v_1000na_850mv=0.84994, charger_na_1000na_850mv=1188, track_offset_mv_1000na_850mv=-6.1791, pm_deg_1000na_850mv=56.716, ugf_mhz_1000na_850mv=11.24, sho_v_500na_350mv=0.3497, charger_na_500na_350mv=407.94, track_offset_mv_500na_350mv=-0.023712, pm_deg_500na_350mv=51.542, ugf_mhz_500na_350mv=10.098, sho_v_500na_600mv=0.5995, charger_na_500na_600mv=458.21, track_offset_mv_500na_600mv=-0.33576, pm_deg_500na_600mv=51.162, ugf_mhz_500na_600mv=10.7, sho_v_500na_850mv=0.84994, charger_na_500na_850mv=500.78, track_offset_mv_500na_850mv=-0.55161, pm_deg_500na_850mv=53.204, ugf_mhz_500na_850mv=10.481 and 54 more
   Row pdh_phase_margin: met on the schematic: 49.7043 deg (at least 45) at fast_cold_high
 - fast_hot_low (ran, run folder build/crossings/runs/pdh_loop.fast_hot_low): sho_v_1000na_350mv=0.34957, charger_na_1000na_350mv=1018.5, track_offset_mv_1000na_350mv=-12.094, pm_deg_1000na_350mv=61.558, ugf_mhz_1000na_350mv=7.1297, sho_v_1000na_600mv=0.59966, charger_na_1000na_600mv=1116.3, track_offset_mv_1000na_600mv=-13.511, pm_deg_1000na_600mv=62.51, ugf_mhz_1000na_600mv=7.1882, sho_v_1000na_850mv=0.85497, charger_na_1000na_850mv=1192.2, track_offset_mv_1000na_850mv=-37.572, pm_deg_1000na_850mv=79.829, ugf_mhz_1000na_850mv=3.1916, sho_v_500na_350mv=0.34957, charger_na_500na_350mv=456.27, track_offset_mv_500na_350mv=-4.7277, pm_deg_500na_350mv=59.181, ugf_mhz_500na_350mv=6.6146, sho_v_500na_600mv=0.59966, charger_na_500na_600mv=500.99, track_offset_mv_500na_600mv=-5.416, pm_deg_500na_600mv=60.067, ugf_mhz_500na_600mv=6.709, sho_v_500na_850mv=0.85497, charger_na_500na_850mv=537.55, track_offset_mv_500na_850mv=-15.623, pm_deg_500na_850mv=80.292, ugf_mhz_500na_850mv=2.4052 and 54 more
   Row pdh_phase_margin: met on the schematic: 58.9795 deg (at least 45) at fast_hot_low
@@ -153,25 +153,25 @@ pdh, bench pdh_loop
 pdh, bench pdh_hold
 ~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/pdh_hold.slow_hot_low): shopk1=0.37809, pdoh1=0.38216, pdoe1=0.38214, hold_error_mv_1=4.0663, droop_mv_1=0.02, shopk2=0.58097, pdoh2=0.583, pdoe2=0.58273, hold_error_mv_2=2.0305, droop_mv_2=0.2791, shopk3=0.78839, pdoh3=0.7909, pdoe3=0.79043, hold_error_mv_3=2.5126, droop_mv_3=0.4734
-- fast_cold_high (ran, run folder build/crossings/runs/pdh_hold.fast_cold_high): shopk1=0.37801, pdoh1=0.38253, pdoe1=0.38261, hold_error_mv_1=4.5131, droop_mv_1=-0.0854, shopk2=0.58749, pdoh2=0.5903, pdoe2=0.59024, hold_error_mv_2=2.8026, droop_mv_2=0.0579, shopk3=0.80872, pdoh3=0.81117, pdoe3=0.81084, hold_error_mv_3=2.4545, droop_mv_3=0.3256
-- fast_hot_low (ran, run folder build/crossings/runs/pdh_hold.fast_hot_low): shopk1=0.37721, pdoh1=0.38329, pdoe1=0.38361, hold_error_mv_1=6.0792, droop_mv_1=-0.3171, shopk2=0.57765, pdoh2=0.58018, pdoe2=0.58026, hold_error_mv_2=2.5304, droop_mv_2=-0.0796, shopk3=0.78581, pdoh3=0.78884, pdoe3=0.7887, hold_error_mv_3=3.0305, droop_mv_3=0.1385
-- slow_cold_bcs (ran, run folder build/crossings/runs/pdh_hold.slow_cold_bcs): shopk1=0.38172, pdoh1=0.38578, pdoe1=0.38584, hold_error_mv_1=4.0556, droop_mv_1=-0.0607, shopk2=0.61329, pdoh2=0.61593, pdoe2=0.61582, hold_error_mv_2=2.6429, droop_mv_2=0.1182, shopk3=0.85149, pdoh3=0.85453, pdoe3=0.85428, hold_error_mv_3=3.0393, droop_mv_3=0.2499
-- fast_hot_wcs (ran, run folder build/crossings/runs/pdh_hold.fast_hot_wcs): shopk1=0.37468, pdoh1=0.38214, pdoe1=0.3824, hold_error_mv_1=7.4603, droop_mv_1=-0.2649, shopk2=0.55731, pdoh2=0.56139, pdoe2=0.56126, hold_error_mv_2=4.0814, droop_mv_2=0.1326, shopk3=0.7483, pdoh3=0.75149, pdoe3=0.75122, hold_error_mv_3=3.1936, droop_mv_3=0.2735
+- slow_hot_low (ran, run folder build/crossings/runs/pdh_hold.slow_hot_low): shopk1=0.37809, pdoh1=0.38216, pdoe1=0.38214, hold_error_mv_1=4.0662, droop_mv_1=0.0199, shopk2=0.58097, pdoh2=0.583, pdoe2=0.58272, hold_error_mv_2=2.0304, droop_mv_2=0.2791, shopk3=0.78841, pdoh3=0.79092, pdoe3=0.79045, hold_error_mv_3=2.5128, droop_mv_3=0.4736
+- fast_cold_high (ran, run folder build/crossings/runs/pdh_hold.fast_cold_high): shopk1=0.37802, pdoh1=0.38253, pdoe1=0.38262, hold_error_mv_1=4.5121, droop_mv_1=-0.086, shopk2=0.5875, pdoh2=0.5903, pdoe2=0.59024, hold_error_mv_2=2.8026, droop_mv_2=0.0579, shopk3=0.80867, pdoh3=0.81112, pdoe3=0.8108, hold_error_mv_3=2.4535, droop_mv_3=0.3252
+- fast_hot_low (ran, run folder build/crossings/runs/pdh_hold.fast_hot_low): shopk1=0.37722, pdoh1=0.3833, pdoe1=0.38361, hold_error_mv_1=6.0793, droop_mv_1=-0.3171, shopk2=0.57764, pdoh2=0.58017, pdoe2=0.58025, hold_error_mv_2=2.5304, droop_mv_2=-0.0797, shopk3=0.78579, pdoh3=0.78882, pdoe3=0.78868, hold_error_mv_3=3.0307, droop_mv_3=0.1384
+- slow_cold_bcs (ran, run folder build/crossings/runs/pdh_hold.slow_cold_bcs): shopk1=0.38172, pdoh1=0.38578, pdoe1=0.38584, hold_error_mv_1=4.0562, droop_mv_1=-0.0607, shopk2=0.6133, pdoh2=0.61594, pdoe2=0.61583, hold_error_mv_2=2.6428, droop_mv_2=0.1183, shopk3=0.8515, pdoh3=0.85454, pdoe3=0.85429, hold_error_mv_3=3.0391, droop_mv_3=0.25
+- fast_hot_wcs (ran, run folder build/crossings/runs/pdh_hold.fast_hot_wcs): shopk1=0.37468, pdoh1=0.38214, pdoe1=0.3824, hold_error_mv_1=7.46, droop_mv_1=-0.265, shopk2=0.55731, pdoh2=0.56139, pdoe2=0.56126, hold_error_mv_2=4.0816, droop_mv_2=0.1326, shopk3=0.7483, pdoh3=0.7515, pdoe3=0.75122, hold_error_mv_3=3.1954, droop_mv_3=0.2734
 
 inject, bench inject
 ~~~~~~~~~~~~~~~~~~~~
 
-- slow_hot_low (ran, run folder build/crossings/runs/inject.slow_hot_low): refb=0.34975, refp=0.58093, injb=0.34988, injp=0.58062, tpb=0.60035, tpp=0.63986, charge_fc=3.9924, charge_error_pct=-0.1905, plate_step_mv=39.514
-  Row inject_charge: met on the schematic: 3.99238 fC (at least 3.92, at most 4.08) at slow_hot_low
-- fast_cold_high (ran, run folder build/crossings/runs/inject.fast_cold_high): refb=0.34962, refp=0.5874, injb=0.3498, injp=0.59138, tpb=0.60023, tpp=0.64055, charge_fc=4.0639, charge_error_pct=1.598, plate_step_mv=40.329
-  Row inject_charge: met on the schematic: 4.06392 fC (at least 3.92, at most 4.08) at fast_cold_high
-- fast_hot_low (ran, run folder build/crossings/runs/inject.fast_hot_low): refb=0.34952, refp=0.57569, injb=0.3497, injp=0.57959, tpb=0.60035, tpp=0.64028, charge_fc=4.0659, charge_error_pct=1.6483, plate_step_mv=39.929
-  Row inject_charge: met on the schematic: 4.06593 fC (at least 3.92, at most 4.08) at fast_hot_low
-- slow_cold_bcs (ran, run folder build/crossings/runs/inject.slow_cold_bcs): refb=0.34984, refp=0.61319, injb=0.34992, injp=0.61006, tpb=0.60031, tpp=0.64374, charge_fc=3.9513, charge_error_pct=-1.2173, plate_step_mv=43.431
-  Row inject_charge: met on the schematic: 3.95131 fC (at least 3.92, at most 4.08) at slow_cold_bcs
-- fast_hot_wcs (ran, row missed, run folder build/crossings/runs/inject.fast_hot_wcs): refb=0.34948, refp=0.55734, injb=0.34982, injp=0.56244, tpb=0.60027, tpp=0.63718, charge_fc=4.0916, charge_error_pct=2.2903, plate_step_mv=36.915
-  Row inject_charge: missed on the schematic: 4.09161 fC (at least 3.92, at most 4.08) at fast_hot_wcs
+- slow_hot_low (ran, run folder build/crossings/runs/inject.slow_hot_low): refb=0.34974, refp=0.57954, injb=0.34989, injp=0.57967, tpb=0.60034, tpp=0.6397, charge_fc=3.9997, charge_error_pct=-0.0063969, plate_step_mv=39.353
+  Row inject_charge: met on the schematic: 3.99974 fC (at least 3.92, at most 4.08) at slow_hot_low
+- fast_cold_high (ran, run folder build/crossings/runs/inject.fast_cold_high): refb=0.34962, refp=0.58683, injb=0.34981, injp=0.58805, tpb=0.60021, tpp=0.64001, charge_fc=4.0173, charge_error_pct=0.43324, plate_step_mv=39.793
+  Row inject_charge: met on the schematic: 4.01733 fC (at least 3.92, at most 4.08) at fast_cold_high
+- fast_hot_low (ran, run folder build/crossings/runs/inject.fast_hot_low): refb=0.34952, refp=0.57704, injb=0.34967, injp=0.57666, tpb=0.60035, tpp=0.63978, charge_fc=3.9907, charge_error_pct=-0.23203, plate_step_mv=39.436
+  Row inject_charge: met on the schematic: 3.99072 fC (at least 3.92, at most 4.08) at fast_hot_low
+- slow_cold_bcs (ran, run folder build/crossings/runs/inject.slow_cold_bcs): refb=0.34984, refp=0.61257, injb=0.34994, injp=0.61123, tpb=0.60031, tpp=0.64393, charge_fc=3.9782, charge_error_pct=-0.54612, plate_step_mv=43.62
+  Row inject_charge: met on the schematic: 3.97816 fC (at least 3.92, at most 4.08) at slow_cold_bcs
+- fast_hot_wcs (ran, run folder build/crossings/runs/inject.fast_hot_wcs): refb=0.34948, refp=0.55686, injb=0.3498, injp=0.55903, tpb=0.60026, tpp=0.6366, charge_fc=4.0359, charge_error_pct=0.8978, plate_step_mv=36.343
+  Row inject_charge: met on the schematic: 4.03591 fC (at least 3.92, at most 4.08) at fast_hot_wcs
 
 ramp, bench ramp
 ~~~~~~~~~~~~~~~~

@@ -283,8 +283,9 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    the inject bench, and the PMOS diode got a 97th finger to take out the
    1.1 % by which the longer mirror read high at every corner. The inject
    bench then read 4.000, 4.006 and 4.004 fC at tt, slow_cold and
-   fast_hot, and the model's test charge 3.97 to 4.05 fC over the eight
-   samples.
+   fast_hot, 3.98 to 4.04 fC at the five crossing corners (make crossings),
+   where fast, hot, 1.32 V with wcs passives had read 4.09 fC before, and
+   the model's test charge 3.97 to 4.05 fC over the eight samples.
 7. **Calibration error of one noisy conversion.** With the new mirror,
    sample 7 still missed cal_error_mismatch at 3.1 %, by one code. The
    figure was a single conversion after the search, which carries the
