@@ -7,7 +7,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
-.PHONY: all rtl layout flow tb pytest signoff test conversion sizing noise-budget crossings enc-sweep plots clean
+.PHONY: all rtl layout flow tb pytest signoff test conversion sizing noise-budget crossings enc-sweep datasheet plots clean
 
 all: rtl layout
 
@@ -62,6 +62,12 @@ crossings: rtl layout
 # ENC against sensor capacitance at tt and fast_hot, recorded in doc/enc_vs_cdet.rst and doc/enc_vs_cdet.png
 enc-sweep: layout
 	$(PYTHON) measure/enc_sweep.py --jobs 2
+
+# doc/datasheet.rst from the runs of the last `make test` and of the
+# trigger_noise bench, which no row uses; RUN names the test run
+datasheet: layout
+	signoff sim signoff/popsca.toml trigger_noise --corner tt,slow_cold,fast_hot --out build/trigger_noise
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --trigger build/trigger_noise
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -79,7 +79,7 @@ def run_model(folder, arguments, sources=MODEL_SOURCES, image_name="model.vvp"):
     image = os.path.join(folder, image_name)
     if not os.path.exists(image):
         sources = [os.path.join(ROOT, name) for name in sources]
-        build = subprocess.run(["iverilog", "-g2012", "-o", image, *sources],
+        build = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", image, *sources],
                                capture_output=True, text=True)
         if build.returncode != 0:
             raise BenchError("iverilog failed:\n" + build.stdout + build.stderr)

@@ -141,8 +141,12 @@ release. "Pending" rows stand in the sign-off pending list.
      - The model must take the simulated ramp voltage against time and the
        PDH error and comparator delay against level, and be compared with
        the transistors at 0.5 and 7.5 fC at every corner.
-     - model, not built
-     - pending
+     - model bench with all 32 ramps, PDH error and comparator delay from
+       block runs; model_agreement at 4 fC at every corner; own rows
+       model_agreement_low and _high at 0.5 and 7.5 fC at tt only, since
+       each whole-channel run takes 12 to 25 minutes in CI; the ends at
+       slow_cold and fast_hot were not run
+     - met at 4 fC; ends at tt only
    * - C4
      - The ENC figure from .noise alone misses the 76 e leakage shot term.
      - serious

@@ -294,3 +294,15 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    conversions at the chosen trim, and the error before trim the mean of
    16 at trim 16. Run on the same nine parameter sets, the error after
    calibration read 0.05 to 2.2 %.
+8. **Logic bench stuck at slow_cold.** The first CI run of the logic bench
+   at every corner passed at tt and fast_hot and failed at slow_cold: 10 fC
+   read 254, and the sequence then never ended. Both steps followed a large
+   charge by only the re-arm wait, so the charge rode on the undershoot
+   of the one before (40 % with a 790 ns shaper time constant at
+   slow_cold): 10 fC came 4 us after a random charge of up to 8.3 fC, and
+   the 2 fC of the reset-window step never reached the threshold on the
+   tail of 16 fC. Each step now starts after the settle wait, as the random
+   charges do. With no tail, 10 fC held above the ramp's 0.95 V table at
+   tt and ended by the watchdog, so the count's saturation is taken at
+   8.5 fC (about 272 counts). The bench then passed 362 checks at all three
+   corners on the parameter files of that CI run.

@@ -16,57 +16,7 @@ module popsca_logic_tb;
     // ------------------------------------------------------------------------
     // Controller and model
     // ------------------------------------------------------------------------
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       cal_en = 1'b0;
-    logic [4:0] trim_set = 5'd16;
-    logic       comp;
-    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst;
-    logic       valid, cal_busy, cal_pinned;
-    logic [4:0] trim;
-    logic [7:0] code;
-
-    popsca_ctrl ctrl (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .comp       (comp),
-        .cal_en     (cal_en),
-        .trim_set   (trim_set),
-        .csa_rst    (csa_rst),
-        .pdh_rst    (pdh_rst),
-        .pdh_hold   (pdh_hold),
-        .ramp_arm   (ramp_arm),
-        .ramp_run   (ramp_run),
-        .inj        (inj),
-        .tp_rst     (tp_rst),
-        .trim       (trim),
-        .code       (code),
-        .valid      (valid),
-        .cal_busy   (cal_busy),
-        .cal_pinned (cal_pinned)
-    );
-
-    popsca_model channel (
-        .csa_rst  (csa_rst),
-        .pdh_rst  (pdh_rst),
-        .pdh_hold (pdh_hold),
-        .ramp_arm (ramp_arm),
-        .ramp_run (ramp_run),
-        .inj      (inj),
-        .tp_rst   (tp_rst),
-        .trim     (trim),
-        .comp     (comp)
-    );
-
-    initial begin
-        #2.75;
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
+`include "popsca_harness.svh"
 
     // ------------------------------------------------------------------------
     // Checks
@@ -264,15 +214,23 @@ module popsca_logic_tb;
                   $sformatf("%0.2f fC reads %0d, %0.2f fC reads %0d", charges[order[k-1]],
                             codes[order[k-1]], charges[order[k]], codes[order[k]]));
 
-        // saturation by the count and by the watchdog
-        convert(10.0, value);
-        check(value == 255, "10 fC saturates at 255");
-        check(cycles(t_valid, t_run) < WATCHDOG, "10 fC ends on COMP");
+        // saturation by the count and by the watchdog, each after the settle
+        // wait: right after the last random charge, its undershoot held 10 fC
+        // to code 254 at slow_cold. 8.5 fC counts about 272 cycles at the
+        // calibrated trim, and its held level stays inside the ramp's 0.95 V
+        // at fast_hot, so COMP ends it; 10 fC did not end on COMP at tt.
+        wait_cycles(SETTLE);
+        convert(8.5, value);
+        check(value == 255, "8.5 fC saturates at 255");
+        check(cycles(t_valid, t_run) < WATCHDOG, "8.5 fC ends on COMP");
         convert(16.0, value);
         check(value == 255 && cycles(t_valid, t_run) == WATCHDOG, "16 fC ends by the watchdog at 255");
 
         // a charge inside the reset window: COMP is high at re-arm, so the
-        // next conversion starts at once and the channel arms again after it
+        // next conversion starts at once and the channel arms again after it.
+        // The settle wait first lets the 16 fC undershoot pass; on it, 2 fC
+        // never reached the threshold at slow_cold.
+        wait_cycles(SETTLE);
         channel.particle(2.0);
         @(posedge valid);
         wait_cycles(5);

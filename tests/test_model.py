@@ -52,7 +52,8 @@ def linear_params(path, gain=GAIN, inject=4.0):
 def image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     target = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target), *[os.path.join(ROOT, s) for s in SOURCES]],
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", str(target),
+                    *[os.path.join(ROOT, s) for s in SOURCES]],
                    check=True)
     return target
 
