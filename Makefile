@@ -63,11 +63,12 @@ crossings: rtl layout
 enc-sweep: layout
 	$(PYTHON) measure/enc_sweep.py --jobs 2
 
-# doc/datasheet.rst from the runs of the last `make test` and of the
-# trigger_noise bench, which no row uses; RUN names the test run
+# doc/datasheet.rst and the README's row tables from the runs of the last
+# `make test` and of the trigger_noise bench, which no row uses; RUN names
+# the test run
 datasheet: layout
 	signoff sim signoff/popsca.toml trigger_noise --corner tt,slow_cold,fast_hot --out build/trigger_noise
-	$(PYTHON) doc/datasheet.py --run "$(RUN)" --trigger build/trigger_noise
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --trigger build/trigger_noise --readme README.md
 
 plots:
 	$(PYTHON) doc/plots.py

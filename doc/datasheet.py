@@ -4,6 +4,7 @@
 """Writes doc/datasheet.rst from doc/datasheet.rst.in.
 
 Usage: python3 doc/datasheet.py --run TEXT --trigger DIR [--project DIR] [--log FILE]
+                                [--readme README.md]
 
 DIR is the project whose `make test` made the runs (default: this one): its
 build/signoff/ holds the run folders and reports of `signoff run`, its
@@ -106,7 +107,11 @@ class Run:
         return self.cache[key]
 
     def spec(self, bench):
-        return os.path.join(self.trigger, "spec") if bench == "trigger_noise" else os.path.join(self.folder, "spec")
+        if bench == "trigger_noise":
+            return os.path.join(self.trigger, "spec")
+        if bench == "cf":
+            return os.path.join(self.project, "build", "signoff", "csa", "spec")
+        return os.path.join(self.folder, "spec")
 
     def figure(self, bench, name, point):
         found = self.figures(bench, point)
@@ -207,6 +212,31 @@ def row_table(run, rows, pending):
     return table(header, [row_line(run, row, pending) for row in rows])
 
 
+def markdown_rows(run, rows, pending):
+    lines = [["row", "limit", *CORNERS, "view", "status"]]
+    lines += [row_line(run, row, pending) for row in rows]
+    text = ["| " + " | ".join(lines[0]) + " |", "|---" * len(lines[0]) + "|"]
+    return "\n".join(text + ["| " + " | ".join(line) + " |" for line in lines[1:]])
+
+
+README_START = "<!-- The two tables below are written by doc/datasheet.py --readme; do not edit them by hand. -->"
+README_END = "<!-- end of the tables written by doc/datasheet.py -->"
+
+
+def write_readme(path, run, spec_rows, own_rows, pending):
+    with open(path) as handle:
+        text = handle.read()
+    if text.count(README_START) != 1 or text.count(README_END) != 1:
+        raise DatasheetError(f"{path} has not one pair of table markers")
+    head, rest = text.split(README_START)
+    _, tail = rest.split(README_END)
+    tables = (f"{README_START}\n\nThe specification's rows:\n\n{markdown_rows(run, spec_rows, pending)}\n\n"
+              f"The project's own rows:\n\n{markdown_rows(run, own_rows, pending)}\n\n{README_END}")
+    with open(path, "w") as handle:
+        handle.write(head + tables + tail)
+    print(f"wrote the tables of {path}")
+
+
 # ---------------------------------------------------------------- figure tables
 def corner_table(run, entries, corners=CORNERS, first="figure"):
     """entries: (label, bench, figure, view); one column for each corner."""
@@ -236,6 +266,8 @@ DESIGN = [
     ("front-end gain, endpoint fit (mV/fC)", "frontend_linearity", "endpoint_mv_per_fc", "extracted"),
     ("start-up of VGF alone (us)", "startup", "vgf_settle_us", "extracted"),
     ("idle margin of PDO against the threshold (mV)", "idle", "min_margin_mv", "extracted"),
+    ("Cf of the drawn core (fF; schematic 100)", "cf", "cf_ff", "extracted, signoff/csa.toml"),
+    ("Ctest of the drawn core (fF)", "cf", "ctest_ff", "extracted, signoff/csa.toml"),
 ]
 
 CALIBRATION = [
@@ -401,12 +433,14 @@ def main():
     parser.add_argument("--project", default=ROOT)
     parser.add_argument("--log")
     parser.add_argument("--out", default=OUTPUT)
+    parser.add_argument("--readme", help="also write the two row tables into this README")
     args = parser.parse_args()
     run = Run(args.project, args.log or os.path.join(args.project, "build.log"), args.trigger)
     config = os.path.join(args.project, "signoff")
     spec_rows = rows_of(os.path.join(config, "popsca.limits.toml"))
     own_rows = rows_of(os.path.join(config, "popsca.toml"))
-    pending = {key for key, _ in pending_rows(args.project)}
+    # the pending list of this checkout, which may be later than the run
+    pending = {key for key, _ in pending_rows(ROOT)}
     enc, made = enc_table()
     fields = {
         "RUN": args.run,
@@ -426,7 +460,7 @@ def main():
         "TABLE model": model_table(run),
         "TABLE flow": flow_table(run),
         "TABLE logic": logic_table(run),
-        "TABLE pending": pending_table(args.project),
+        "TABLE pending": pending_table(ROOT),
     }
     with open(TEMPLATE) as handle:
         text = handle.read()
@@ -451,6 +485,8 @@ def main():
     with open(args.out, "w") as handle:
         handle.write(banner + body)
     print(f"wrote {args.out}")
+    if args.readme:
+        write_readme(args.readme, run, spec_rows, own_rows, pending)
 
 
 if __name__ == "__main__":
