@@ -300,6 +300,11 @@ which is Q/I_R (8 us for 4 fC at 0.5 nA, 32 us at 0.125 nA), so the settle
 wait and the start-up time grow with it. The error scales with the step
 across Mf in units of Ut and with the share of the step that decays during
 peaking, so the remaining fix is a larger Cf with more shaper gain, at the
-cost of the shaper's noise share. D6 has the same root. A replica that
+cost of the shaper's noise share, which the specification bars (Cf is
+0.1 pF). A pole-zero network with a scaled copy of Mf across the shaper's
+input capacitor would hand the shaper a scaled copy of the input current
+whatever Mf's curve, but the architecture keeps the shaper AC-coupled with
+no pole-zero network, so that the leakage shift stays out of it. Either
+needs a decision on the plan. D6 has the same root. A replica that
 holds Mf's forward current from IN instead of its reverse current from FB
 would let Rf reach 40 MOhm at 85 C.

@@ -77,7 +77,7 @@ The project's own rows:
 
 <!-- end of the tables written by doc/datasheet.py -->
 
-Three rows are not met and stand in `signoff/pending` with their best figures and the attempts made: inl (2.3 to 2.4 LSB on the model against 1.5), frontend_linearity (2.2 to 2.6 LSB against 0.5) and rf_hot (19.8 MOhm against 40). All three come from the CSA's feedback element: Mf's restoring current saturates on large steps, which bends the front end's gain by about 5 % over the range, and its small-signal resistance at 85 C is set by the leakage and the replica current. The converter adds little (DNL 0.12 to 0.14 LSB on the model). None of them has been shown out of reach; the remaining fixes are named in the pending list.
+Three rows are not met and stand in `signoff/pending` with their best figures and the attempts made: inl (2.3 to 2.4 LSB on the model against 1.5), frontend_linearity (2.2 to 2.6 LSB against 0.5) and rf_hot (19.8 MOhm against 40). All three come from the CSA's feedback element: Mf's restoring current saturates on large steps, which bends the front end's gain by about 5 % over the range, and its small-signal resistance at 85 C is set by the leakage and the replica current. The converter adds little (DNL 0.12 to 0.14 LSB on the model). None of them has been shown out of reach. The fixes left for the front end each need a decision on the plan, since the specification sets Cf at 0.1 pF and the architecture keeps the shaper free of a pole-zero network; the pending list names them.
 
 The model agrees with the transistors to within 1 LSB at 4 fC at every corner (model_agreement) and to 0 LSB at 0.5 and 7.5 fC at tt. After calibration the mean 4 fC code is within 2.2 % of 128 at every corner and mismatch sample, against 0.1 to 10.6 % before trim (model). The planted faults (the shaper's Rs at half its value, two extra Cx units in the inject cell, the trim search keeping the wrong bit, and an open Cf unit in the layout) were each caught by the row they name.
 
