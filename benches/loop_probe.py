@@ -17,7 +17,6 @@ an extracted netlist renumbers devices but keeps port and inner net names.
 """
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -66,31 +65,18 @@ def main():
     if len(sys.argv) != 5:
         sys.exit('usage: loop_probe.py DECK CELL "DRAIN GATE SOURCE" TERMINAL')
     deck, cell, nets, terminal = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        sys.exit("loop_probe: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-
+    folder, header, netlist = ngspice.signoff_environment()
     with open(netlist) as handle:
         text, _ = split_terminal(handle.read(), cell, nets, terminal)
     ngspice.prepare(folder, header, text)
-    with open(deck) as handle, open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(handle.read())
-
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=os.getcwd()))
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        sys.exit(f"loop_probe: ngspice failed, see {folder}/run.log")
-    for line in result.stdout.splitlines():
-        if " = " in line and line.split(" = ")[0].strip().isidentifier():
-            print(line.strip())
+    with open(deck) as handle:
+        found = ngspice.run(handle.read(), folder, "run")
+    for name, value in found.items():
+        print(f"{name} = {value!r}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ProbeError as error:
+    except (ProbeError, ngspice.RunError) as error:
         sys.exit(f"loop_probe: {error}")

@@ -65,9 +65,7 @@ class Run:
         self.folder = os.path.join(project, "build", "signoff", "popsca")
         self.trigger = trigger
         self.values = self._values(os.path.join(self.folder, "spec", "values.csv"))
-        self.report = self._json(os.path.join(self.folder, "report.json"))
         self.csa = self._json(os.path.join(project, "build", "signoff", "csa", "report.json"))
-        self.csa_values = self._values(os.path.join(project, "build", "signoff", "csa", "spec", "values.csv"))
         with open(log) as handle:
             self.log = handle.read()
         self.cache = {}
@@ -119,12 +117,19 @@ class Run:
             raise DatasheetError(f"{bench} printed no {name} at {point}")
         return found[name]
 
+    def points(self, bench):
+        """The names of a bench's run folders (corners and samples)."""
+        found = {os.path.basename(path) for path in glob.glob(os.path.join(self.spec(bench), bench, "*"))
+                 if os.path.isdir(path)}
+        if not found:
+            raise DatasheetError(f"no run folder of bench {bench}")
+        return found
+
     def only_point(self, bench):
-        points = sorted(os.path.basename(path) for path in glob.glob(os.path.join(self.spec(bench), bench, "*"))
-                        if os.path.isdir(path))
+        points = self.points(bench)
         if len(points) != 1:
             raise DatasheetError(f"bench {bench} has {len(points)} run folders, not one")
-        return points[0]
+        return points.pop()
 
 
 def rows_of(path, section="spec"):
@@ -242,18 +247,10 @@ def corner_table(run, entries, corners=CORNERS, first="figure"):
     """entries: (label, bench, figure, view); one column for each corner."""
     lines = []
     for label, bench, name, view in entries:
-        cells = []
-        for corner in corners:
-            cells.append(number(run.figure(bench, name, corner)) if corner in bench_corners(run, bench) else "")
+        ran = run.points(bench)
+        cells = [number(run.figure(bench, name, corner)) if corner in ran else "" for corner in corners]
         lines.append([label, *cells, view])
     return table([first, *corners, "view"], lines)
-
-
-def bench_corners(run, bench):
-    found = {os.path.basename(path) for path in glob.glob(os.path.join(run.spec(bench), bench, "*"))}
-    if not found:
-        raise DatasheetError(f"no run folder of bench {bench}")
-    return found
 
 
 DESIGN = [
