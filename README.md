@@ -21,7 +21,7 @@ The drawn CSA core is shown below (166.7 um by 93.4 um, 15567 um2). Cf and Ctest
 
 ## 2 Results
 
-The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 34e4123 with an empty HOME), which ended SIGNOFF OPEN. The later commit adds the datasheet and these tables, written from that run by `make datasheet`, changes the datasheet's generator, which `make test` does not run, and takes the datasheet off the pending list, whose three remaining rows are those that the run left open. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
+The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 300bd60 with an empty HOME), which ended SIGNOFF OPEN. The later commit writes the datasheet and these tables again from that run (`make datasheet`) and changes no file that `make test` reads; the three rows of the pending list are those that the run left open. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures of that run with their views (these rows, further design figures, the calibration at each corner and mismatch sample, the linearity, the power with the controller, the dead time, the model's parameters, the controller's flow and the layout), and, from the runs that it names, the ENC against detector capacitance and the noise trigger rate against threshold.
 
@@ -83,7 +83,7 @@ The model agrees with the transistors to within 1 LSB at 4 fC at every corner (m
 
 The ENC by noise source, from A/B runs of the enc bench at the three corners, is recorded in `doc/noise_budget.rst`. The input device's channel and Mf are the two large terms (172 and 149 e at fast_hot on the schematic core). The ENC row is met at every corner, but the aim of 260 e at fast_hot is not reached.
 
-The CI run on an 8-core machine took 2294 (38 minutes) s, over the specification's aim of 30 minutes. Thirteen whole-channel runs on transistors take 13 to 14 minutes each when run side by side, and `signoff run` starts them in the order of the rows: the nine of the code at mid trim and its mismatch samples first (18:10 to 18:24 in that run), the three of the code at the calibrated trim next (18:25 to 18:39), and the one of the range's ends, which converts two charges, after the model runs (18:32 to 18:46). The whole-channel bench spends about 90 % of its time in the transistor models, almost all of it in the clocked cycles, because every corner of the clock source is a breakpoint after which ngspice cuts the step. The bench drives CLK through one kit inverter from a source with 0.2 ns edges, integrates with the trapezoidal rule and KLU, starts the clock ten periods before the reset release, and waits 2000 settle cycles, so 25 us of its 37 us are clocked. At tt it took 682 CPU s with one ngspice thread (`signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0`, on the circuits of commit 6b09123, measured with /usr/bin/time).
+The CI run on an 8-core machine took 2272 s (38 minutes), over the specification's aim of 30 minutes. Thirteen whole-channel runs on transistors take 13 to 16 minutes each when run side by side, with the block runs of the model where a bench has them, and `signoff run` starts them in the order of the rows: the nine of the code at mid trim and its mismatch samples first (19:13 to 19:27 in that run), the three of the code at the calibrated trim next (19:27 to 19:41), and the one of the range's ends, which converts two charges, after the model runs (19:33 to 19:49). The whole-channel bench spends about 90 % of its time in the transistor models, almost all of it in the clocked cycles, because every corner of the clock source is a breakpoint after which ngspice cuts the step. The bench drives CLK through one kit inverter from a source with 0.2 ns edges, integrates with the trapezoidal rule and KLU, starts the clock ten periods before the reset release, and waits 2000 settle cycles, so 25 us of its 37 us are clocked. At tt it took 682 CPU s with one ngspice thread (`signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0`, on the circuits of commit 6b09123, measured with /usr/bin/time).
 
 The crossing corners (slow and hot at low supply, fast and cold at high supply, fast and hot at low supply, and the passives skewed against the transistors) are recorded in `doc/crossings.rst`: all 50 runs met their rows, and the injected charge reads 3.98 to 4.04 fC there.
 
