@@ -41,18 +41,22 @@ xch vdd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
 * ---------------------------------------------------------------- logic inputs
 * 100 MHz clock, TRIM_SET 16. Reset is released once the Mf replica has
 * settled. Released at 2.5 us, the CSA stayed stuck.
-* Every corner of the clock source is a breakpoint, after which ngspice cuts
-* the step to a tenth. Of the clock shapes tried, an inverted source with
-* 0.2 ns edges into one kit inverter costs the fewest Newton iterations and
-* still places a timepoint within 0.1 ns of each CLK edge. Slower edges or a
-* sine squared by kit cells save steps, but the bridge then sees CLK up to
-* 2 ns late because one step spans the whole edge.
-* The clock starts ten periods before reset release, so its phase is kept.
-* Until then the controller is held in reset and CLK reaches only its input
-* bridge, while a clocked cycle costs about six times the steps of an idle
-* one.
+* Every corner of a PULSE or PWL clock is a breakpoint, after which ngspice
+* cuts the step to a tenth and doubles it back over some ten steps: 32
+* timepoints a cycle, three quarters of the run. The clock is therefore a
+* source with no breakpoints, a 0.2 ns (10 to 90 %) tanh edge on a cosine,
+* into one kit inverter, and the step is held at 1 ns (the tran line). A
+* step then spans each CLK edge, and the bridge sees every rising edge of
+* CLK 0.43 to 0.48 ns after its 0.6 V crossing (a scratch run to 15 us at
+* tt), the same for every edge: a fixed phase, not jitter. With the 2 ns
+* step the delay wandered from 0 to 1.8 ns, and with trtol 1 the run took
+* longer than with the PULSE clock.
+* The clock starts ten periods before reset release, so its phase is kept,
+* with the first rising edge of CLK 2.75 ns into that period. Until then the
+* controller is held in reset and CLK reaches only its input bridge.
 .param tclock   = {trelease - 10*tclk}
-vclks clkb  0 pulse({vdd} 0 {tclock + 2.65n} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+bclks clkb  0 v = time < tclock + 0.25n ? vdd
++               : vdd/2*(1 + tanh(17.5*cos(2*pi*(time - tclock - 0.25n)/tclk)))
 vrsts rsts  0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})
 vlo   lo    0 0
 vhi   hi    0 {vdd}
@@ -93,7 +97,7 @@ let tfrom   = tpulse - 5u
 let tsupply = tstop - 1u
 let tread   = tstop - 0.1u
 let tfirst  = tpulse + 3.9u
-tran 2n $&tstop uic
+tran 1n $&tstop 0 1n uic
 
 meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop
 meas tran tvalid when v(valid)=0.6 rise=1

@@ -227,11 +227,12 @@ table of the README, on the extracted CSA core unless marked schematic.
      - serious
      - The replica's source is on FB, the drain side of Mf, so it holds
        Mf's reverse current at 0.5 nA. Because VGF follows OUT, the
-       small-signal Rf is then Ut/(I_leak + I_R), at most about 31 MOhm at
-       85 C with 1 nA of leakage.
+       small-signal Rf at 10 Hz is near Ut/(I_leak + I_R), 20.6 MOhm at
+       85 C with 1 nA of leakage. The attempts are in section 3.
      - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
        fast_hot); enc at every corner
-     - pending; 19.8 MOhm at fast_hot, Mf term 149 e (schematic budget)
+     - pending; 19.8 MOhm at fast_hot, Mf term 149 e (schematic budget);
+       best attempt 38.2 MOhm
    * - D7
      - Start-up did not settle at slow_cold and fast_hot.
      - serious
@@ -267,8 +268,12 @@ table of the README, on the extracted CSA core unless marked schematic.
 D8 is the largest open finding. Mf's restoring current saturates for large
 steps, so the CSA output decays less during the 500 ns peaking for a large
 charge than for a small one, and the hold amplitude bows by about 2.2 LSB
-against the endpoint line (2.6 LSB at fast_hot). The attempts recorded at tt on the schematic
-are listed in the following table.
+against the endpoint line (2.6 LSB at fast_hot). The inl row on the model
+follows it (2.26 to 2.40 LSB), since the ramp and comparator add a DNL of
+0.12 to 0.14 LSB. The attempts, each a scratch copy of the project with one
+change to the schematic of csa_bias or csa_core, are listed in the
+following table. The first six were run at tt only; the last three at the
+corners named, on the circuits of commit 6721384.
 
 .. list-table::
    :header-rows: 1
@@ -276,35 +281,74 @@ are listed in the following table.
    * - change
      - endpoint error (LSB)
      - tau_f (us)
+     - other figures
    * - design (replica at 16 nA, 1 pF on VGF)
      - 2.18
      - 1.40
+     -
    * - 2 pF on VGF
      - 1.91
+     -
      -
    * - 4 pF on VGF
      - 1.69
      -
+     -
    * - replica at 8 nA
      - 1.50
      -
-   * - replica at 8 nA, 4 pF on VGF
-     - 1.19
-     - 3.31
+     - Rf 27.7 MOhm at fast_hot
    * - replica at 4 nA
      - 1.03
      - 3.74
+     - Rf 34.2 MOhm at fast_hot; 4 fC takes 32 us to recover
+   * - replica at 8 nA, 4 pF on VGF (first run)
+     - 1.19
+     - 3.31
+     -
+   * - replica at 8 nA, 4 pF on VGF, run again with the model
+     - 1.19 (tt), 1.67 (fast_hot)
+     - 3.84 (tt), 3.69 (slow_cold), 3.91 (fast_hot)
+     - inl 1.15 (tt) and 1.26 LSB (fast_hot) on the model, within the
+       row; but cal_error 3.42 and 3.86 %, settle 1.91 LSB (tt), start-up
+       58.7 us (tt, row at most 50 us); Rf 19.3, 16.4 and 38.2 MOhm
+   * - as the last, with VGF's capacitor to VSS and a 20 nA pull-down, or
+       none
+     -
+     -
+     - VGF stood 0.20 to 0.52 V above its final level when the reset
+       opened, and start-up took 112 to 393 us at the three corners
+   * - replica's source on NW, the copy of IN's potential, at 47 nA
+       (Mf's forward current about 1.5 nA), the NW device at IN's
+       current density
+     -
+     - 0.39 to 1.48
+     - NW sat 8.5 to 22 mV below IN over the corners, so Mf's forward
+       current was 1.3 to 1.9 times the aim and Rf 7.0 to 14.8 MOhm
 
-A weaker replica lowers the error but slows the large-signal recovery,
-which is Q/I_R (8 us for 4 fC at 0.5 nA, 32 us at 0.125 nA), so the settle
-wait and the start-up time grow with it. The error scales with the step
-across Mf in units of Ut and with the share of the step that decays during
-peaking, so the remaining fix is a larger Cf with more shaper gain, at the
-cost of the shaper's noise share, which the specification bars (Cf is
-0.1 pF). A pole-zero network with a scaled copy of Mf across the shaper's
-input capacitor would hand the shaper a scaled copy of the input current
-whatever Mf's curve, but the architecture keeps the shaper AC-coupled with
-no pole-zero network, so that the leakage shift stays out of it. Either
-needs a decision on the plan. D6 has the same root. A replica that
-holds Mf's forward current from IN instead of its reverse current from FB
-would let Rf reach 40 MOhm at 85 C.
+A weaker replica and a larger capacitor on VGF lower the error but slow the
+large-signal recovery, which is Q/I_R (8 us for 4 fC at 0.5 nA, 32 us at
+0.125 nA), and VGF's own settling, which is C*n*Ut/I (2 us at 1 pF and 16 nA,
+17 us at 4 pF and 8 nA). The settle wait, the calibration and the start-up
+time grow with them: the one attempt that met the inl row at tt and
+fast_hot missed start-up (58.7 against 50 us), the settle row and
+cal_error, which it fails through the undershoot still present at the
+next trial. So in every attempt the inl row and the start-up row were not
+met together. The error scales with the step across Mf in units of Ut and
+with the share of the step that decays during peaking, so the remaining fix
+is a larger Cf with more shaper gain, at the cost of the shaper's noise
+share, which the specification bars (Cf is 0.1 pF). A pole-zero network
+with a scaled copy of Mf across the shaper's input capacitor would hand the
+shaper a scaled copy of the input current whatever Mf's curve, but the
+architecture keeps the shaper AC-coupled with no pole-zero network, so that
+the leakage shift stays out of it. Either needs a decision on the plan.
+
+D6 has the same root. With the replica on FB, VGF follows OUT at 10 Hz and
+the small-signal Rf is near Ut/(I_leak + I_R), which the design meets
+(19.8 against 20.6 MOhm at fast_hot); the attempt at 8 nA and 4 pF read
+38.2 MOhm, above that estimate, so it is not a bound. A replica whose source
+sits on a copy of IN's potential holds Mf's forward current instead, as the
+architecture plans, but the copy (NW) missed IN by 8.5 to 22 mV, and Mf's
+forward current follows that offset exponentially. A servo that sets VGF
+from Mf's own operating point, which the architecture names as the other
+way, was not tried.

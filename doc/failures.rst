@@ -119,6 +119,17 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     of the bench, tt). With Mf replaced by an ideal resistor of the same
     small-signal value the bow fell to 0.21 LSB (scratch, tt). Not fixed, see
     the design review.
+21. **Linearity traded against start-up.** A replica at 8 nA with 4 pF on
+    VGF brought the inl row on the model to 1.15 and 1.26 LSB at tt and
+    fast_hot (scratch copy, schematic), within its 1.5 LSB, but start-up
+    took 58.7 us at tt against the row's 50 us, the second 4 fC of the
+    settle bench read 1.91 LSB off, and cal_error rose to 3.4 and 3.9 %,
+    because VGF (17 us against 2 us) and the large-signal return through Mf
+    both slowed. Putting VGF's capacitor on VSS to shorten the start-up left
+    VGF 0.2 to 0.5 V high at the release (112 to 393 us). A replica with its
+    source on NW, to hold Mf's forward current, missed IN by 8.5 to 22 mV
+    and gave Rf of 7.0 to 14.8 MOhm. Not fixed; the design keeps the 16 nA
+    replica, and every attempt is listed in the design review, section 3.
 
 2 Shaper and injection
 ----------------------
@@ -202,6 +213,18 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    baseline when the charge came. The start-up fix of the CSA (VGF pull-down
    during reset) brought the baseline within 1 mV by 30 us, and the code is
    124 with a 2000- or a 3000-cycle wait.
+9. **Clock edges three quarters of each channel run.** Each corner of the
+   PULSE clock was a breakpoint, after which ngspice cut the step to a
+   tenth and doubled it back over some ten steps, so a clocked cycle cost
+   32 timepoints, and a whole-channel run 86,388 accepted and 5,912
+   rejected timepoints (781 s in CI at tt). The clock is now a tanh edge of
+   0.2 ns on a cosine, which sets no breakpoint, into the same kit inverter,
+   with the step held at 1 ns. The bridge sees each rising edge of CLK 0.43
+   to 0.48 ns after its 0.6 V crossing, a fixed phase. The same run at tt
+   then took 37,304 accepted and 259 rejected timepoints and read the same
+   code (124) and power (0.7823 mW). A tanh edge with the 2 ns step left
+   that delay wandering from 0 to 1.8 ns, and with trtol 1 it cost more than
+   the PULSE clock.
 
 5 Benches
 ---------
