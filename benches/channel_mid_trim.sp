@@ -7,20 +7,16 @@
 * ---------------------------------------------------------------- timing
 * settle must equal SETTLE_CYCLES in rtl/popsca_ctrl.sv, or the charge
 * arrives before the controller is armed.
-* The model benches run this deck at other trim codes and charges, with a
-* second charge 10 us after the first where charge2 is not zero.
+* The model benches run this deck at other trim codes and charges.
 .param trimset  = 16
 .param charge   = 4f
-.param charge2  = 0f
 .param tclk     = 10n
 .param trelease = 12u
 .param settle   = 2000
 .param tpulse   = {trelease + settle*tclk + 1u}
-.param tpulse2  = {tpulse + 10u}
-.param tstop    = {charge2 > 0 ? tpulse2 + 4u : tpulse + 4u}
+.param tstop    = {tpulse + 4u}
 .csparam tpulse  = {tpulse}
 .csparam tstop   = {tstop}
-.csparam charge2 = {charge2}
 
 * ---------------------------------------------------------------- power-up
 * The run starts from 0 V with uic. An operating point with the co-simulated
@@ -76,8 +72,7 @@ xbts0 ts0   sts0 vddb 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- charge
 * triangles with 2 ns rise, 4 fC by default
-isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} {charge/2n} {tpulse + 4n} 0
-+                 {tpulse2} 0 {tpulse2 + 2n} {charge2/2n} {tpulse2 + 4n} 0)
+isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} {charge/2n} {tpulse + 4n} 0)
 
 * KLU factors and solves the matrix in about 30 % less time than the default
 * solver
@@ -112,18 +107,6 @@ foreach bit c7 c6 c5 c4 c3 c2 c1 c0
     let code = code + weight
   end
   let weight = weight/2
-end
-if charge2 > 0
-  let code2 = 0
-  let weight = 128
-  foreach bit c7 c6 c5 c4 c3 c2 c1 c0
-    meas tran level find v($bit) at=$&tread
-    if level gt 0.6
-      let code2 = code2 + weight
-    end
-    let weight = weight/2
-  end
-  echo "code2 = $&code2"
 end
 let weight = 16
 foreach bit xch.t4 xch.t3 xch.t2 xch.t1 xch.t0

@@ -5,19 +5,21 @@
 
 Usage: python3 benches/model_run.py model|trim|ends|logic
 
-Every mode first simulates the blocks of its corner and sample
+Every mode simulates the blocks of its corner and sample
 (benches/model_blocks.sp) and writes the model's parameters. Then:
   model  calibrates the model, converts 4 fC after calibration and at trim
          16, and sweeps the charge from 0.5 to 7.5 fC for the INL;
   trim   calibrates the model, converts 4 fC on the transistors at the trim
          it chose, and compares the two codes;
-  ends   converts 0.5 fC and then 7.5 fC at trim 16 on the model and on the
-         transistors;
+  ends   converts 0.5 fC and 7.5 fC at trim 16 on the model and on the
+         transistors, each charge in a whole-channel run of its own; the two
+         runs go side by side with the block runs;
   logic  runs the self-checking controller testbench on the model.
 """
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -87,7 +89,7 @@ def run_model(folder, arguments, sources=MODEL_SOURCES, image_name="model.vvp"):
     seed = os.environ.get("SIGNOFF_SEED", "1")
     result = subprocess.run(["vvp", "-n", image, f"+params={params}", f"+seed={seed}", *arguments],
                             cwd=folder, capture_output=True, text=True)
-    tag = arguments[0].lstrip("+").replace("=", "_") if arguments else "run"
+    tag = "_".join(argument.lstrip("+").replace("=", "_") for argument in arguments) or "run"
     with open(os.path.join(folder, f"model_{tag}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     found = ngspice.figures(result.stdout)
@@ -97,19 +99,22 @@ def run_model(folder, arguments, sources=MODEL_SOURCES, image_name="model.vvp"):
 
 
 # ---------------------------------------------------------------- transistor runs
-def channel_code(folder, name, trim, charge_fc, second_fc=0.0):
-    """Whole-channel run on the transistors at TRIM_SET; its figures."""
+def channel_deck(trim, charge_fc):
+    """The whole-channel deck at TRIM_SET with its charge, for the run folder."""
     with open(os.path.join(ROOT, CHANNEL_DECK)) as handle:
         text = handle.read()
-    settings = {"trimset": f"{trim:d}", "charge": f"{charge_fc:g}f", "charge2": f"{second_fc:g}f"}
+    settings = {"trimset": f"{trim:d}", "charge": f"{charge_fc:g}f"}
     for key, value in settings.items():
         text, count = re.subn(rf"^\.param {key}\s*=.*$", f".param {key} = {value}", text,
                               count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{CHANNEL_DECK} has no '.param {key}' line")
     title, _, body = text.partition("\n")
-    deck = ngspice.expand(title + "\n.include header.spice\n.include cells.spice\n" + body, ROOT)
-    found = ngspice.run(deck, folder, name)
+    return ngspice.expand(title + "\n.include header.spice\n.include cells.spice\n" + body, ROOT)
+
+
+def channel_figures(found, name, trim):
+    """A whole-channel run's figures, once its code and trim are read."""
     for key in ("code", "trim"):
         if key not in found:
             raise BenchError(f"{name}: no {key} figure")
@@ -118,8 +123,24 @@ def channel_code(folder, name, trim, charge_fc, second_fc=0.0):
     return found
 
 
+def channel_code(folder, name, trim, charge_fc):
+    """Whole-channel run on the transistors at TRIM_SET; its figures."""
+    return channel_figures(ngspice.run(channel_deck(trim, charge_fc), folder, name), name, trim)
+
+
+def channel_folder(folder, tag):
+    """A folder of its own beside the run folder, with the same header, cells and .spiceinit,
+    because the channel deck writes its records under fixed names."""
+    own = os.path.join(folder, tag)
+    os.makedirs(own, exist_ok=True)
+    for name in ("header.spice", "cells.spice", ".spiceinit"):
+        shutil.copy(os.path.join(folder, name), own)
+    return own
+
+
 # ---------------------------------------------------------------- modes
 def mode_model(folder):
+    block_parameters(folder)
     found = run_model(folder, ["+mode=model"])
     for key in ("cal_trim", "cal_pinned", "code_cal", "code_mid", "cal_error_pct",
                 "untrimmed_error_pct", "inl_lsb", "dnl_lsb", "inl_codes"):
@@ -127,6 +148,7 @@ def mode_model(folder):
 
 
 def mode_trim(folder):
+    block_parameters(folder)
     found = run_model(folder, ["+mode=calibrate"])
     trim = int(found["cal_trim"])
     print(f"cal_trim = {trim}")
@@ -140,19 +162,30 @@ def mode_trim(folder):
 
 
 def mode_ends(folder):
-    model = run_model(folder, ["+mode=code", "+trim=16", "+charge=0.5", "+charge2=7.5"])
-    channel = channel_code(folder, "channel_ends", 16, 0.5, 7.5)
-    if "code2" not in channel:
-        raise BenchError("channel_ends: no code2 figure")
-    print(f"code_low = {channel['code']:g}")
-    print(f"code_high = {channel['code2']:g}")
-    print(f"model_code_low = {model['code_first']:g}")
-    print(f"model_code_high = {model['code_second']:g}")
-    print(f"model_error_low_lsb = {abs(model['code_first'] - channel['code']):g}")
-    print(f"model_error_high_lsb = {abs(model['code_second'] - channel['code2']):g}")
+    # The two whole-channel runs start first, one thread each, and the block
+    # runs and the model go on beside them.
+    ends = (("low", 0.5), ("high", 7.5))
+    started = []
+    try:
+        for tag, charge in ends:
+            started.append(ngspice.start(channel_deck(16, charge), channel_folder(folder, tag), f"channel_ends_{tag}"))
+        block_parameters(folder)
+        models = {tag: run_model(folder, ["+mode=code", "+trim=16", f"+charge={charge}"]) for tag, charge in ends}
+        channels = {tag: channel_figures(ngspice.finish(run), f"channel_ends_{tag}", 16)
+                    for (tag, _), run in zip(ends, started)}
+    finally:
+        for process, _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    for tag, _ in ends:
+        print(f"code_{tag} = {channels[tag]['code']:g}")
+        print(f"model_code_{tag} = {models[tag]['code_first']:g}")
+        print(f"model_error_{tag}_lsb = {abs(models[tag]['code_first'] - channels[tag]['code']):g}")
 
 
 def mode_logic(folder):
+    block_parameters(folder)
     found = run_model(folder, ["+mode=logic"], LOGIC_SOURCES, "logic.vvp")
     print(f"failures = {found['failures']:g}")
     print(f"checks = {found['checks']:g}")
@@ -167,7 +200,6 @@ def main():
     folder, header, netlist = ngspice.signoff_environment()
     with open(netlist) as handle:
         ngspice.prepare(folder, header, handle.read())
-    block_parameters(folder)
     MODES[sys.argv[1]](folder)
 
 

@@ -3,5 +3,5 @@
 * ----------------------------------------------------------------------------
 .subckt csa VDD VSS IN OUT FB TP RST IB IBF IBMF
 xcore VDD VSS IN OUT FB TP RST RSTB VGF NW SG PB CP csa_core
-xbias VDD VSS IB IBF IBMF RST RSTB VGF NW SG PB CP csa_bias
+xbias VDD VSS FB IB IBF IBMF RST RSTB VGF NW SG PB CP csa_bias
 .ends csa

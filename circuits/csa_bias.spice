@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * csa_bias.spice  CSA bias mirrors, line filters and Mf sink
 * ----------------------------------------------------------------------------
-.subckt csa_bias VDD VSS IB IBF IBMF RST RSTB VGF NW SG PB CP
+.subckt csa_bias VDD VSS FB IB IBF IBMF RST RSTB VGF NW SG PB CP
 
 * ---------------------------------------------------------------- reset inverter
 XINV   RSTB RST  VDD  VSS  sg13g2_inv_1
@@ -82,8 +82,15 @@ XMMD14 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  
 XMMD15 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMD16 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMS   VGF  IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* sets the replica pole near a few us together with the replica's gates
+* sets the replica pole near a few us together with XCGC and the gates
 XCVGF  VGF  VDD  cap_cmim w=26u l=26u
+* Mf's gate coupling, 0.8 pF from FB. A step on OUT moves VGF by a share of
+* it at once, so Mf's forward current rises as its reverse current dies and
+* its restoring current stays near linear over the 80 mV of 8 fC, where
+* alone it saturates at I_R. Against 1 pF on VDD, 0.25, 0.4, 0.6 and 0.8 pF
+* gave front-end errors of 1.39, 0.81, 0.20 and 0.48 LSB at tt (2.18
+* without); 0.6 pF left 1.04 LSB at fast_hot, 0.8 pF 0.71 at slow_cold.
+XCGC   FB   VGF  cap_cmim w=23u l=23u
 
 * ---------------------------------------------------------------- VGF pull-down
 * About 150 nA from IB while RST is high. VGF rides up with VDD on XCVGF,

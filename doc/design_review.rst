@@ -131,9 +131,10 @@ release. "Pending" rows stand in the sign-off pending list.
    * - C2
      - Mf saturates on large signals at slow_cold, 1.3 to 2 LSB of INL.
      - serious
-     - Not fixed (see D8).
-     - frontend_linearity bench at every corner, own row
-     - pending
+     - A 0.8 pF capacitor from FB to VGF moves Mf's gate with a share of
+       each step (see D8 and section 3).
+     - frontend_linearity bench at every corner, own row; inl on the model
+     - inl met; frontend_linearity pending at slow_cold and fast_hot
    * - C3
      - The INL row on the model uses a straight ramp and cannot see the
        ramp's own bow at slow_cold.
@@ -246,7 +247,8 @@ table of the README, on the extracted CSA core unless marked schematic.
      - Nine charges from 0.5 to 7.5 fC in one run; the curve goes to the
        model.
      - frontend_linearity at every corner, own row at most 0.5 LSB
-     - pending; 2.2 to 2.6 LSB, see section 3
+     - pending; 2.2 to 2.6 LSB before the gate coupling, 0.25 to 0.74 LSB with
+       it, see section 3
    * - D9
      - The idle bench could not fail from noise.
      - serious
@@ -261,19 +263,29 @@ table of the README, on the extracted CSA core unless marked schematic.
        points, with the circuit unchanged.
      - CI wall time in the README
      - met
+   * - D11
+     - The 0.5 fC charge clears the trigger threshold by 10 mV, and the
+       shaper OTA's offset moves SHO's baseline against VTHR.
+     - serious
+     - Shaper OTA pair at 40u/1u and mirror at 8u/2u (failure log).
+     - the model bench's block runs convert all nine charges in each of
+       the eight mismatch samples, or stop
+     - met; in the worst sample COMP rose at 26.8 mV above the baseline,
+       against 30 mV for 0.5 fC at tt
 
 3 Open findings
 ---------------
 
-D8 is the largest open finding. Mf's restoring current saturates for large
+D8 was the largest open finding. Mf's restoring current saturates for large
 steps, so the CSA output decays less during the 500 ns peaking for a large
-charge than for a small one, and the hold amplitude bows by about 2.2 LSB
+charge than for a small one, and the hold amplitude bowed by about 2.2 LSB
 against the endpoint line (2.6 LSB at fast_hot). The inl row on the model
-follows it (2.26 to 2.40 LSB), since the ramp and comparator add a DNL of
+followed it (2.26 to 2.40 LSB), since the ramp and comparator add a DNL of
 0.12 to 0.14 LSB. The attempts, each a scratch copy of the project with one
 change to the schematic of csa_bias or csa_core, are listed in the
-following table. The first six were run at tt only; the last three at the
-corners named, on the circuits of commit 6721384.
+following table. The first six were run at tt only; the others at the
+corners named, on the circuits of commit 6721384 (the last four on those of
+commit 451c765, with the extracted core where marked).
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +294,7 @@ corners named, on the circuits of commit 6721384.
      - endpoint error (LSB)
      - tau_f (us)
      - other figures
-   * - design (replica at 16 nA, 1 pF on VGF)
+   * - design before the gate coupling (replica at 16 nA, 1 pF on VGF)
      - 2.18
      - 1.40
      -
@@ -325,30 +337,52 @@ corners named, on the circuits of commit 6721384.
      - 0.39 to 1.48
      - NW sat 8.5 to 22 mV below IN over the corners, so Mf's forward
        current was 1.3 to 1.9 times the aim and Rf 7.0 to 14.8 MOhm
+   * - 0.25, 0.4 and 0.6 pF from FB to VGF, beside the 1 pF on VDD
+     - 1.39, 0.81 and 0.20 (tt); with 0.6 pF 0.26 (slow_cold) and 1.04
+       (fast_hot)
+     -
+     -
+   * - 0.8 pF from FB to VGF (the design)
+     - 0.48, 0.71 and 0.63 (tt, slow_cold, fast_hot); extracted core
+       0.35, 0.53 and 0.61, and 0.25, 0.74 and 0.64 once the shaper's gain
+       was raised by 11.6 % to make up the 10 % that the coupling took
+     - 1.64, 1.63 and 2.09
+     - inl 0.62, 0.91 and 0.45 LSB on the model; start-up 34.7, 39.1 and
+       28.4 us; settle 0.05, 0.06 and 0.02 LSB; cal_error 1.90, 0.63 and
+       1.17 %; Rf 15.3, 13.5 and 23.6 MOhm
+   * - 1.0 pF from FB to VGF
+     - 0.31 (fast_hot)
+     -
+     -
+   * - 0.8 pF with the replica at 12 or 10 nA, extracted core
+     - 0.71 and 0.81 (slow_cold), 0.58 and 0.56 (fast_hot)
+     -
+     - start-up 37.0 and 33.3 us at slow_cold
 
 A weaker replica and a larger capacitor on VGF lower the error but slow the
 large-signal recovery, which is Q/I_R (8 us for 4 fC at 0.5 nA, 32 us at
 0.125 nA), and VGF's own settling, which is C*n*Ut/I (2 us at 1 pF and 16 nA,
 17 us at 4 pF and 8 nA). The settle wait, the calibration and the start-up
-time grow with them: the one attempt that met the inl row at tt and
+time grow with them: the one such attempt that met the inl row at tt and
 fast_hot missed start-up (58.7 against 50 us), the settle row and
-cal_error, which it fails through the undershoot still present at the
-next trial. So in every attempt the inl row and the start-up row were not
-met together. The error scales with the step across Mf in units of Ut and
-with the share of the step that decays during peaking, so the remaining fix
-is a larger Cf with more shaper gain, at the cost of the shaper's noise
-share, which the specification bars (Cf is 0.1 pF). A pole-zero network
-with a scaled copy of Mf across the shaper's input capacitor would hand the
-shaper a scaled copy of the input current whatever Mf's curve, but the
-architecture keeps the shaper AC-coupled with no pole-zero network, so that
-the leakage shift stays out of it. Either needs a decision on the plan.
+cal_error. The capacitor from FB to VGF works on the cause instead: Mf's
+gate moves at once with a share of each step, so the forward current grows
+as the reverse current dies, and the replica still sets VGF at DC with the
+same speed. The share that cancels the curvature is not the same at every
+corner: the steps span 3.6 Ut at -40 C and 2.3 Ut at 85 C, and the
+exponential term that does the cancelling grows faster than the saturation
+it cancels, so slow_cold ends over-compensated and fast_hot under. With one
+capacitor the error cannot be brought under 0.5 LSB at both (0.6 pF left
+0.26 and 1.04 LSB, 0.8 pF 0.71 and 0.63 on the schematic), and a weaker
+replica moved both the wrong way. Meeting the own row at every corner would
+need a share that grows with temperature, which was not tried.
 
 D6 has the same root. With the replica on FB, VGF follows OUT at 10 Hz and
-the small-signal Rf is near Ut/(I_leak + I_R), which the design meets
-(19.8 against 20.6 MOhm at fast_hot); the attempt at 8 nA and 4 pF read
-38.2 MOhm, above that estimate, so it is not a bound. A replica whose source
-sits on a copy of IN's potential holds Mf's forward current instead, as the
-architecture plans, but the copy (NW) missed IN by 8.5 to 22 mV, and Mf's
-forward current follows that offset exponentially. A servo that sets VGF
-from Mf's own operating point, which the architecture names as the other
-way, was not tried.
+the small-signal Rf is near Ut/(I_leak + I_R), which the design before the
+gate coupling met (19.8 against 20.6 MOhm at fast_hot); the attempt at 8 nA
+and 4 pF read 38.2 MOhm, above that estimate, so it is not a bound. A
+replica whose source sits on a copy of IN's potential holds Mf's forward
+current instead, as the architecture plans, but the copy (NW) missed IN by
+8.5 to 22 mV, and Mf's forward current follows that offset exponentially. A
+servo that sets VGF from Mf's own operating point, which the architecture
+names as the other way, was not tried.

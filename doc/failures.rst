@@ -128,8 +128,22 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     both slowed. Putting VGF's capacitor on VSS to shorten the start-up left
     VGF 0.2 to 0.5 V high at the release (112 to 393 us). A replica with its
     source on NW, to hold Mf's forward current, missed IN by 8.5 to 22 mV
-    and gave Rf of 7.0 to 14.8 MOhm. Not fixed; the design keeps the 16 nA
-    replica, and every attempt is listed in the design review, section 3.
+    and gave Rf of 7.0 to 14.8 MOhm. None of these was kept; every attempt
+    is listed in the design review, section 3, and the fix is item 22.
+22. **Bow fixed by coupling OUT onto Mf's gate.** Mf saturates because its
+    gate holds still while its drain swings by up to 3 Ut. A 0.8 pF
+    cap_cmim from FB to VGF (XCGC in csa_bias) moves the gate with a share
+    of each step, so the forward current grows as the reverse current
+    dies. Scratch copies on the schematic (commit 451c765) gave front-end
+    errors of 1.39, 0.81, 0.20 and 0.48 LSB at tt for 0.25, 0.4, 0.6 and
+    0.8 pF, against 2.18 without; at 0.8 pF 0.71 at slow_cold and 0.63 at
+    fast_hot, and inl on the model 0.62, 0.91 and 0.45 LSB. The replica and
+    its 16 nA stay; start-up (34.7, 39.1 and 28.4 us), the settle row (0.02
+    to 0.06 LSB) and the loop margins (62.5 to 72.8 degrees) stay within
+    their rows. The frontend_linearity row (0.5 LSB) is still missed at
+    slow_cold and fast_hot, because the best share differs by corner: 0.6
+    pF left 0.26 at slow_cold but 1.04 at fast_hot, and 1.0 pF 0.31 at
+    fast_hot.
 
 2 Shaper and injection
 ----------------------
@@ -150,6 +164,22 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    3.99 fC at the three corners in the same scratch deck). In the channel
    the bias output at the stacked diode's level left 3.88 fC at slow_cold,
    and the mirror is now 22/48 (3.96 to 4.05 fC in the inject bench).
+4. **Hold gain 10 % low after the gate coupling.** With XCGC in csa_bias
+   Mf returns more of each step during the peaking, and the block runs of
+   the model read 52.98 mV/fC at the hold at tt instead of 59.12. The
+   model's 4 fC code at trim 16 fell from 125 to 114, and 8 fC sat near
+   0.42 V. Rf2 was raised and Cf2 lowered by 11.6 % each, which keeps
+   Rf2*Cf2 and the peaking: 60.02 mV/fC at tt (signoff sim of the model
+   bench).
+5. **0.5 fC missed in one mismatch sample.** With the new netlist the eight
+   fixed-seed samples drew other values, and in one of them the shaper
+   OTA's offset put SHO's baseline 8.4 mV below VBL. The threshold then sat
+   28.7 mV above the baseline, 0.5 fC peaked at 30 mV, COMP did not rise,
+   and the model bench stopped on the missing conversion. The mirror load
+   (4u/1u) gave most of the offset: a pair of 40u/1u alone moved that
+   sample by 1.1 mV. With the pair at 40u/1u and the mirror at 8u/2u it sat
+   3.5 mV low, every sample triggered (21.5 to 26.8 mV), and the shaper
+   loop kept 60.3 to 77.2 degrees (signoff sim, extracted core).
 
 3 Peak detector, comparator and ramp
 ------------------------------------

@@ -36,22 +36,38 @@ def prepare(folder, header, netlist_text):
         handle.write("\n".join(init) + "\n")
 
 
-def run(deck_text, folder, name):
-    """Batch ngspice on deck_text as NAME.sp in folder; figure lines of its output.
+def start(deck_text, folder, name):
+    """Batch ngspice on deck_text as NAME.sp in folder, in the background.
 
-    The log goes to NAME.log. A non-zero exit or an error line fails the run.
+    finish() waits for it. Two runs that write the same files (wrdata,
+    rusage) need folders of their own.
     """
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=os.getcwd()))
+    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, env=dict(os.environ, ROOT=os.getcwd()))
+    return process, folder, name
+
+
+def finish(started):
+    """Figure lines of a run from start(); its log goes to NAME.log.
+
+    A non-zero exit or an error line fails the run.
+    """
+    process, folder, name = started
+    stdout, stderr = process.communicate()
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
+        handle.write(stdout + stderr)
+    if process.returncode != 0 or "error" in stderr.lower():
         raise RunError(f"ngspice failed on {name}.sp, see {log}")
-    return figures(result.stdout)
+    return figures(stdout)
+
+
+def run(deck_text, folder, name):
+    """Batch ngspice on deck_text as NAME.sp in folder; figure lines of its output."""
+    return finish(start(deck_text, folder, name))
 
 
 def figures(text):

@@ -1,10 +1,12 @@
 // ----------------------------------------------------------------------------
 // popsca_harness.svh  controller RTL, channel model and clock of the model benches
 // ----------------------------------------------------------------------------
-// Included inside a testbench module that defines PERIOD. CLK rises 2.75 ns
-// after each 10 ns mark, as in the whole-channel bench.
+// Included inside a testbench module that defines PERIOD. CLK rises 3.2 ns
+// after each 10 ns mark, as the controller sees it in the whole-channel bench:
+// the kit inverter's output crosses 0.6 V 2.75 ns after the mark, and the
+// bridge passes the edge at the next 1 ns step, 0.43 to 0.48 ns later.
 
-    localparam real CLK_PHASE = 2.75;
+    localparam real CLK_PHASE = 3.2;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

@@ -13,7 +13,7 @@ module popsca_model_tb;
     // ------------------------------------------------------------------------
     // Timing of the whole-channel bench
     // ------------------------------------------------------------------------
-    // CLK rises 2.75 ns after each 10 ns mark there, RST_N is released at
+    // CLK rises 3.2 ns after each 10 ns mark there, RST_N is released at
     // 12 us, and the first charge arrives 1 us after the 2000-cycle settle.
     localparam real PERIOD    = 10.0;
     localparam real RELEASE   = 12000.3;
