@@ -359,3 +359,16 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    tt and ended by the watchdog, so the count's saturation is taken at
    8.5 fC (about 272 counts). The bench then passed 362 checks at all three
    corners on the parameter files of that CI run.
+9. **Logic bench failed after the gate coupling.** In the CI run of commit
+   e569dc8, 8.5 fC read 251 at tt and 246 at slow_cold instead of 255,
+   because the front end no longer bows upward, and 8.8 fC or more held
+   above the ramp's 0.95 V table at fast_hot, where the watchdog ended it.
+   The gain spread over the corners leaves no charge that saturates the
+   count at the calibrated trim and is still ended by COMP, so the bench
+   now takes that step at trim 0 with 7.5 fC (275 to 303 cycles at the
+   three corners). Run with that CI run's parameter files at seeds 0 to 5,
+   the bench also hung at seeds 1 and 2 at every corner before the change:
+   its random charges started at 0.3 fC, below the trigger threshold (about
+   0.37 fC), and no VALID came. They now run from 0.5 to 8 fC, and all 18
+   runs passed 364 checks; with the planted fault of the trim search 23
+   checks failed.

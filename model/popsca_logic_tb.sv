@@ -12,6 +12,7 @@ module popsca_logic_tb;
     localparam int  INJECT   = 10;
     localparam int  WATCHDOG = 400;
     localparam int  REARM    = 50;
+    localparam real SATURATING = 7.5;      // fC, counted at trim 0
 
     // ------------------------------------------------------------------------
     // Controller and model
@@ -193,10 +194,12 @@ module popsca_logic_tb;
         wait_cycles(SETTLE + 20);
         check(trim == 5'(nominal) && !cal_busy, "TRIM follows TRIM_SET with CAL_EN low");
 
-        // random charges across the range, each after the settle wait so
-        // that no tail of the one previous moves its code
+        // random charges across the range, 0.5 to 8 fC, each after the settle
+        // wait so that no tail of the one previous moves its code. Below
+        // about 0.37 fC a charge does not reach the trigger threshold, and
+        // the wait for its VALID ran into the time-out.
         for (int k = 0; k < 40; k++) begin
-            charges[k] = 0.3 + 8.0 * ($urandom(seed) % 10000) / 10000.0;
+            charges[k] = 0.5 + 7.5 * ($urandom(seed) % 10000) / 10000.0;
             wait_cycles(SETTLE + $urandom(seed) % 200);
             convert(charges[k], codes[k]);
         end
@@ -214,17 +217,23 @@ module popsca_logic_tb;
                   $sformatf("%0.2f fC reads %0d, %0.2f fC reads %0d", charges[order[k-1]],
                             codes[order[k-1]], charges[order[k]], codes[order[k]]));
 
-        // saturation by the count and by the watchdog, each after the settle
-        // wait: right after the last random charge, its undershoot held 10 fC
-        // to code 254 at slow_cold. 8.5 fC counts about 272 cycles at the
-        // calibrated trim, and its held level stays inside the ramp's 0.95 V
-        // at fast_hot, so COMP ends it; 10 fC did not end on COMP at tt.
-        wait_cycles(SETTLE);
-        convert(8.5, value);
-        check(value == 255, "8.5 fC saturates at 255");
-        check(cycles(t_valid, t_run) < WATCHDOG, "8.5 fC ends on COMP");
+        // saturation by the count and by the watchdog, at trim 0, the slowest
+        // ramp, and after the settle wait. The count needs a held level past
+        // 255 cycles of ramp that the ramp still reaches, so that COMP ends
+        // the conversion. At the calibrated trim the gain's spread over the
+        // corners (52 to 67 mV/fC at the hold) left no charge that did both:
+        // 8.5 fC read 246 at slow_cold, and 8.8 fC held above the ramp's
+        // 0.95 V table at fast_hot. At trim 0 SATURATING fC counts past 255
+        // with its held level near 0.86 V at fast_hot (275 to 303 cycles over the corners).
+        start(1'b0, 5'd0);
+        wait_cycles(SETTLE + 20);
+        convert(SATURATING, value);
+        check(value == 255, $sformatf("%0.1f fC at trim 0 saturates at 255, reads %0d", SATURATING, value));
+        check(cycles(t_valid, t_run) < WATCHDOG, $sformatf("%0.1f fC at trim 0 ends on COMP", SATURATING));
         convert(16.0, value);
         check(value == 255 && cycles(t_valid, t_run) == WATCHDOG, "16 fC ends by the watchdog at 255");
+        start(1'b0, 5'(nominal));
+        wait_cycles(SETTLE + 20);
 
         // a charge inside the reset window: COMP is high at re-arm, so the
         // next conversion starts at once and the channel arms again after it.
