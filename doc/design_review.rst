@@ -145,8 +145,9 @@ release. "Pending" rows stand in the sign-off pending list.
      - model bench with all 32 ramps, PDH error and comparator delay from
        block runs; model_agreement at 4 fC at every corner; own rows
        model_agreement_low and _high at 0.5 and 7.5 fC at tt only, since
-       each whole-channel run takes 12 to 25 minutes in CI; the ends at
-       slow_cold and fast_hot were not run
+       each whole-channel run takes 8 to 10 minutes in CI and the run
+       holds the 30-minute aim with 13 of them; the ends at slow_cold and
+       fast_hot were not run
      - met at 4 fC; ends at tt only
    * - C4
      - The ENC figure from .noise alone misses the 76 e leakage shot term.
@@ -259,10 +260,10 @@ table of the README, on the extracted CSA core unless marked schematic.
    * - D10
      - The whole-channel bench took about 25 CPU minutes.
      - serious
-     - Shorter settle wait, and clock edges that cost fewer rejected time
-       points, with the circuit unchanged.
+     - Shorter settle wait, and a clock source without breakpoints (a tanh
+       edge with a 1 ns step), with the circuit unchanged.
      - CI wall time in the README
-     - met
+     - met; 1221 s in the CI run of commit 53f03a7
    * - D11
      - The 0.5 fC charge clears the trigger threshold by 10 mV, and the
        shaper OTA's offset moves SHO's baseline against VTHR.

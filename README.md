@@ -21,7 +21,7 @@ The drawn CSA core is shown below (166.7 um by 93.4 um, 15567 um2). Cf and Ctest
 
 ## 2 Results
 
-The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 300bd60 with an empty HOME), which ended SIGNOFF OPEN. The later commit writes the datasheet and these tables again from that run (`make datasheet`) and changes no file that `make test` reads; the three rows of the pending list are those that the run left open. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
+The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 53f03a7 with an empty HOME), which ended SIGNOFF OPEN. The later commit writes the datasheet, these tables and the plots again from that run and from the ENC sweep and noise-trigger runs on the same circuits (`make datasheet`, `make enc-sweep`, and `doc/plots.py` on that run's conversion record), and changes no file that `make test` reads; the two rows of the pending list are those that the run left open. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures of that run with their views (these rows, further design figures, the calibration at each corner and mismatch sample, the linearity, the power with the controller, the dead time, the model's parameters, the controller's flow and the layout), and, from the runs that it names, the ENC against detector capacitance and the noise trigger rate against threshold.
 
@@ -31,24 +31,24 @@ The specification's rows:
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| code_4fc_mid_trim | 108 to 148 LSB | 124 |  |  | extracted | met |
-| code_4fc_mid_trim_mismatch (8 samples) | 108 to 148 LSB | 120 to 130 |  |  | extracted | met |
-| code_4fc_trimmed | 120 to 136 LSB | 130 | 127 | 126 | extracted | met |
-| model_agreement | at most 2 LSB | 0 | 1 | 1 | extracted and model | met |
-| enc | at most 300 e rms | 258.9 | 241 | 280.5 | extracted | met |
-| enc_stretch | at most 180 e rms | 258.9 |  |  | extracted | stretch, missed |
-| cal_error | at most 3 % | 2.197 | 0.4395 | 0.3906 | model | met |
-| cal_error_mismatch (8 samples) | at most 3 % | 0.0488 to 2.148 |  |  | model | met |
-| peaking_time | 375 to 625 ns | 474.4 | 550.6 | 400.5 | extracted | met |
-| csa_phase_margin | at least 55 deg | 67.34 | 69.38 | 68.42 | extracted | met |
-| shaper_phase_margin | at least 55 deg | 73.86 | 87.6 | 67.66 | extracted | met |
-| pdh_phase_margin | at least 45 deg | 55.85 | 59.77 | 53.49 | extracted | met |
-| startup | at most 50 us | 32.4 | 38.94 | 27.07 | extracted | met |
-| inl | at most 1.5 LSB | 2.258 | 2.346 | 2.401 | model | missed, pending |
-| inl_stretch | at most 0.75 LSB | 2.258 | 2.346 | 2.401 | model | stretch, missed |
-| power | at most 1.3 mW | 0.7823 |  |  | extracted | met |
+| code_4fc_mid_trim | 108 to 148 LSB | 127 |  |  | extracted | met |
+| code_4fc_mid_trim_mismatch (8 samples) | 108 to 148 LSB | 119 to 129 |  |  | extracted | met |
+| code_4fc_trimmed | 120 to 136 LSB | 128 | 127 | 128 | extracted | met |
+| model_agreement | at most 2 LSB | 1 | 2 | 2 | extracted and model | met |
+| enc | at most 300 e rms | 259 | 241.5 | 281.2 | extracted | met |
+| enc_stretch | at most 180 e rms | 259 |  |  | extracted | stretch, missed |
+| cal_error | at most 3 % | 1.172 | 0.6348 | 1.758 | model | met |
+| cal_error_mismatch (8 samples) | at most 3 % | 0.0977 to 2.393 |  |  | model | met |
+| peaking_time | 375 to 625 ns | 455.8 | 520.9 | 393.9 | extracted | met |
+| csa_phase_margin | at least 55 deg | 66.81 | 68.36 | 63.46 | extracted | met |
+| shaper_phase_margin | at least 55 deg | 64.91 | 77.16 | 60.27 | extracted | met |
+| pdh_phase_margin | at least 45 deg | 55.85 | 59.77 | 53.48 | extracted | met |
+| startup | at most 50 us | 35.36 | 39.96 | 31.08 | extracted | met |
+| inl | at most 1.5 LSB | 0.3571 | 0.935 | 0.431 | model | met |
+| inl_stretch | at most 0.75 LSB | 0.3571 | 0.935 | 0.431 | model | stretch, missed |
+| power | at most 1.3 mW | 0.7826 |  |  | extracted | met |
 | logic_failures | at most 0 | 0 |  |  | RTL and model | met |
-| logic_checks | at least 100 | 362 |  |  | RTL and model | met |
+| logic_checks | at least 100 | 364 |  |  | RTL and model | met |
 | reset_unknown_outputs | at most 0 | 0 |  |  | RTL | met |
 | reset_outputs_checked | at least 1 | 23 |  |  | RTL | met |
 | flow_setup_slack_slow | at least 0 | 4.689 |  |  | flow | met |
@@ -63,31 +63,31 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| inject_charge | 3.92 to 4.08 fC | 4 | 4.006 | 4.004 | extracted | met |
-| csa_boost_phase_margin | at least 55 deg | 72.29 | 79.14 | 69.8 | extracted | met |
-| tauf | at most 7 us | 1.478 | 1.446 | 1.689 | extracted | met |
+| model_agreement_low | at most 2 LSB | 1 |  |  | extracted and model | met |
+| model_agreement_high | at most 2 LSB | 1 |  |  | extracted and model | met |
+| inject_charge | 3.92 to 4.08 fC | 4.005 | 4.012 | 4.009 | extracted | met |
+| csa_boost_phase_margin | at least 55 deg | 66.28 | 72.46 | 67.01 | extracted | met |
+| tauf | at most 7 us | 1.715 | 1.709 | 1.835 | extracted | met |
 | rf_hot | at least 40 MOhm |  |  | 19.77 | extracted | missed, pending |
-| frontend_linearity | at most 0.5 LSB | 2.187 | 2.159 | 2.613 | extracted | missed, pending |
-| settle | at most 0.25 LSB | 0.045 | 0.004182 | 0.0003182 | extracted | met |
+| frontend_linearity | at most 0.5 LSB | 0.2474 | 0.7402 | 0.6367 | extracted | missed, pending |
+| settle | at most 0.25 LSB | 0.1133 | 0.08964 | 0.01859 | extracted | met |
 | idle | at most 0 | 0 | 0 | 0 | extracted | met |
-| model_agreement_low | at most 2 LSB | 0 |  |  | extracted and model | met |
-| model_agreement_high | at most 2 LSB | 0 |  |  | extracted and model | met |
 | logic_corners | at most 0 | 0 | 0 | 0 | RTL and model | met |
 | cal_not_pinned | at most 0 | 0 | 0 | 0 | model | met |
 
 <!-- end of the tables written by doc/datasheet.py -->
 
-Three rows are not met and stand in `signoff/pending` with their best figures and the attempts made: inl (2.3 to 2.4 LSB on the model against 1.5), frontend_linearity (2.2 to 2.6 LSB against 0.5) and rf_hot (19.8 MOhm against 40). All three come from the CSA's feedback element: Mf's restoring current saturates on large steps, which bends the front end's gain by about 5 % over the range, and its small-signal resistance at 85 C is set by the leakage and the replica current. The converter adds little (DNL 0.12 to 0.14 LSB on the model). None of them has been shown out of reach. The fixes left for the front end each need a decision on the plan, since the specification sets Cf at 0.1 pF and the architecture keeps the shaper free of a pole-zero network; the pending list names them.
+Two rows are not met and stand in `signoff/pending` with their best figures and the attempts made: frontend_linearity (0.25, 0.74 and 0.64 LSB at tt, slow_cold and fast_hot against 0.5) and rf_hot (19.8 MOhm against 40). Both come from the CSA's feedback element Mf. Its restoring current saturates on large steps, which bent the front end's gain by about 5 % over the range (2.2 to 2.6 LSB, and 2.3 to 2.4 LSB of INL on the model). A 0.8 pF capacitor from the CSA output to Mf's gate (XCGC in `circuits/csa_bias.spice`) now moves the gate with a share of each step, so the forward current grows as the reverse current dies; the inl row is met (0.36 to 0.94 LSB), but the share that cancels the curvature is not the same at every corner, so slow_cold ends over-compensated and fast_hot under. Rf at 85 C is set by the leakage and the replica current while VGF follows OUT. The attempts are listed in `doc/design_review.rst`, section 3; none of them met both rows, and neither row has been shown out of reach. The coupling took 10 % of the hold amplitude, which the shaper's Rf2 and Cf2 make up, and the new netlist's mismatch draws exposed the shaper OTA's offset against the trigger threshold, which a larger pair and mirror now hold (the worst of eight samples triggers at 26.8 mV against 30 mV for 0.5 fC; `doc/failures.rst`, section 2).
 
-The model agrees with the transistors to within 1 LSB at 4 fC at every corner (model_agreement) and to 0 LSB at 0.5 and 7.5 fC at tt. After calibration the mean 4 fC code is within 2.2 % of 128 at every corner and mismatch sample, against 0.1 to 10.6 % before trim (model). The planted faults (the shaper's Rs at half its value, two extra Cx units in the inject cell, the trim search keeping the wrong bit, and an open Cf unit in the layout) were each caught by the row they name.
+The model agrees with the transistors to within 1 LSB at 4 fC at tt and to 2 LSB, the row's limit, at slow_cold and fast_hot (model_agreement), and to 1 LSB at 0.5 and 7.5 fC at tt (32 against 33 and 220 against 221). After calibration the mean 4 fC code is within 2.4 % of 128 at every corner and mismatch sample, against 0.1 to 6.9 % before trim (model); the chosen trims are 15, 19 and 11 at tt, slow_cold and fast_hot. The planted faults (the shaper's Rs at half its value, two extra Cx units in the inject cell, the trim search keeping the wrong bit, and an open Cf unit in the layout) were each caught by the row they name. The logic bench now takes the count's saturation at trim 0 and draws its random charges from 0.5 fC; before, it hung at two of six seeds (`doc/failures.rst`, 7.9).
 
-The ENC by noise source, from A/B runs of the enc bench at the three corners, is recorded in `doc/noise_budget.rst`. The input device's channel and Mf are the two large terms (172 and 149 e at fast_hot on the schematic core). The ENC row is met at every corner, but the aim of 260 e at fast_hot is not reached.
+The ENC by noise source, from A/B runs of the enc bench at the three corners, is recorded in `doc/noise_budget.rst`, on commit 6b09123, before the gate coupling and the shaper changes; it was not run again. The input device's channel and Mf were the two large terms there (172 and 149 e at fast_hot on the schematic core). The ENC row is met at every corner (259, 241.5 and 281.2 e), but the aim of 260 e at fast_hot is not reached.
 
-The CI run on an 8-core machine took 2272 s (38 minutes), over the specification's aim of 30 minutes. Thirteen whole-channel runs on transistors take 13 to 16 minutes each when run side by side, with the block runs of the model where a bench has them, and `signoff run` starts them in the order of the rows: the nine of the code at mid trim and its mismatch samples first (19:13 to 19:27 in that run), the three of the code at the calibrated trim next (19:27 to 19:41), and the one of the range's ends, which converts two charges, after the model runs (19:33 to 19:49). The whole-channel bench spends about 90 % of its time in the transistor models, almost all of it in the clocked cycles, because every corner of the clock source is a breakpoint after which ngspice cuts the step. The bench drives CLK through one kit inverter from a source with 0.2 ns edges, integrates with the trapezoidal rule and KLU, starts the clock ten periods before the reset release, and waits 2000 settle cycles, so 25 us of its 37 us are clocked. At tt it took 682 CPU s with one ngspice thread (`signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0`, on the circuits of commit 6b09123, measured with /usr/bin/time).
+The CI run on an 8-core machine took 1221 s (20 minutes), within the specification's aim of 30 minutes. Thirteen whole-channel runs on transistors take 8 to 10 minutes each when run side by side, and `signoff run` starts them in the order of the rows: the nine of the code at mid trim and its mismatch samples first, the three of the code at the calibrated trim next, and the range's ends, two runs side by side within their bench, first among the project's own rows. The clock of the whole-channel bench is a 0.2 ns tanh edge on a cosine into one kit inverter, a source that sets no breakpoint, with the step held at 1 ns: with a PULSE source every corner of the clock was a breakpoint after which ngspice cut the step, and a clocked cycle cost 32 timepoints instead of about 10. The bridge then sees each CLK edge 0.43 to 0.48 ns after its crossing, a fixed phase that the model's clock follows. At tt the bench took 37,304 accepted timepoints against 86,388 with the PULSE clock, for the same code and power (`doc/failures.rst`, 4.9; the CI run of commit 451c765 took 1618 s with the clock alone).
 
-The crossing corners (slow and hot at low supply, fast and cold at high supply, fast and hot at low supply, and the passives skewed against the transistors) are recorded in `doc/crossings.rst`: all 50 runs met their rows, and the injected charge reads 3.98 to 4.04 fC there.
+The crossing corners (slow and hot at low supply, fast and cold at high supply, fast and hot at low supply, and the passives skewed against the transistors) are recorded in `doc/crossings.rst`, on commit 3d2379b, before the gate coupling and the shaper changes, and were not run again: all 50 runs met their rows, and the injected charge read 3.98 to 4.04 fC there.
 
-The conversion at tt from the CI run of commit d81805d is shown below (SHO, PDO, ramp and COMP); the controller's trim search and the inject cell's mirror have changed since, and the plot was not made again. PDO is tied to SHO while the channel is armed and tracks the peak after the trigger. The ramp starts from VSTART 100 cycles later, and COMP falls when it passes PDO.
+The conversion at tt from the CI run of commit 53f03a7 is shown below (SHO, PDO, ramp and COMP; `doc/plots.py` on that run's record). PDO is tied to SHO while the channel is armed and tracks the peak after the trigger. The ramp starts from VSTART 100 cycles later, and COMP falls when it passes PDO.
 
 ![4 fC conversion at tt](doc/conversion_tt.png)
 
