@@ -39,27 +39,36 @@ def prepare(folder, header, netlist_text):
 def start(deck_text, folder, name):
     """Batch ngspice on deck_text as NAME.sp in folder, in the background.
 
-    finish() waits for it. Two runs that write the same files (wrdata,
-    rusage) need folders of their own.
+    Its output goes straight to NAME.log and NAME.err, not into a pipe that
+    nobody reads until finish(). Two runs that write the same files
+    (wrdata, rusage) need folders of their own.
     """
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=dict(os.environ, ROOT=os.getcwd()))
+    with open(os.path.join(folder, name + ".log"), "w") as out, \
+            open(os.path.join(folder, name + ".err"), "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err,
+                                   env=dict(os.environ, ROOT=os.getcwd()))
     return process, folder, name
 
 
 def finish(started):
-    """Figure lines of a run from start(); its log goes to NAME.log.
+    """Figure lines of a run from start(); NAME.log ends with its error output.
 
     A non-zero exit or an error line fails the run.
     """
     process, folder, name = started
-    stdout, stderr = process.communicate()
+    process.wait()
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        handle.write(stdout + stderr)
+    error_file = os.path.join(folder, name + ".err")
+    with open(error_file) as handle:
+        stderr = handle.read()
+    os.remove(error_file)
+    with open(log) as handle:
+        stdout = handle.read()
+    with open(log, "a") as handle:
+        handle.write(stderr)
     if process.returncode != 0 or "error" in stderr.lower():
         raise RunError(f"ngspice failed on {name}.sp, see {log}")
     return figures(stdout)
