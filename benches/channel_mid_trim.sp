@@ -22,7 +22,9 @@
 * The run starts from 0 V with uic. An operating point with the co-simulated
 * controller does not converge, because its outputs are not yet in their
 * reset state and leave PDO floating against the ramp.
+vddin   vddin   0       pwl(0 0 2u {vdd})
 vdd     vdd     0       pwl(0 0 2u {vdd})
+vddd    vddd    0       pwl(0 0 2u {vdd})
 vddb    vddb    0       pwl(0 0 2u {vdd})
 iref    irefs   0       pwl(0 0 2u 10u)
 rirefp  irefs   0       100meg
@@ -31,7 +33,7 @@ rirefs  iref    irefs   1k
 .include $ROOT/circuits/csa.spice
 .include $ROOT/circuits/channel.spice
 
-xch vdd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
+xch vddin vdd vddd 0 in iref vbl vthr vstart vcal clk rstn calen ts4 ts3 ts2 ts1 ts0
 + c7 c6 c5 c4 c3 c2 c1 c0 valid calbusy calpinned channel
 
 * ---------------------------------------------------------------- logic inputs
@@ -84,7 +86,7 @@ isig  0   in  pwl(0 0 {tpulse} 0 {tpulse + 2n} {charge/2n} {tpulse + 4n} 0)
 * Trapezoidal integration resolves the clock edges in fewer steps than gear.
 option reltol=1e-3 method=trap
 set xtrtol=7
-save v(vdd) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vdd)
+save v(vdd) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(valid) i(vddin) i(vdd) i(vddd)
 + v(xch.out) v(xch.sho) v(xch.pdo) v(xch.ramp) v(xch.comp)
 + v(xch.t4) v(xch.t3) v(xch.t2) v(xch.t1) v(xch.t0)
 
@@ -94,7 +96,9 @@ let tread   = tstop - 0.1u
 let tfirst  = tpulse + 3.9u
 tran 1n $&tstop 0 1n uic
 
-meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop
+* power of all three supplies, the controller's kit buffers included
+let isupply = i(vddin) + i(vdd) + i(vddd)
+meas tran iavg avg isupply from=$&tfrom to=$&tstop
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran vsupply find v(vdd) at=$&tsupply
 let power = -iavg*vsupply*1e3

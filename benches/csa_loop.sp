@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------- front end
 * The chain of frontend.inc, with FB split off OUT for the probe. The CSA
 * supply runs through a meter so that its current can be read.
-vmcsa vdd   vddcsa 0
+vmcsa vddin vddcsa 0
 xbias vdd    0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
 xcsa  vddcsa 0 in out fb tp csarst ib_csa ib_fold ib_mf csa
 xinj  vdd    0 tp vcal inj tprst ib_inj inject
@@ -43,14 +43,14 @@ irf   0   in  dc 0 ac 0
 isig  0   in  pwl(0 0 1u 0 1.002u 0.25u 1.004u 0)
 
 .control
-save vdd in out fb sho xcsa.vgf vinj#branch vmcsa#branch
+save vddin vdd in out fb sho xcsa.vgf vinj#branch vmcsa#branch
 
 * ---------------------------------------------------------------- operating point
 op
 let mf_vg   = v(xcsa.vgf)
 let mf_vsg  = v(in) - v(xcsa.vgf)
 let mf_vds  = v(in) - v(fb)
-let in_vsg  = v(vdd) - v(in)
+let in_vsg  = v(vddin) - v(in)
 let out_v   = v(out)
 let csa_ua  = vmcsa#branch*1e6
 let rf_static_mohm = mf_vds/1n/1e6

@@ -14,13 +14,13 @@
 
 * ---------------------------------------------------------------- front end
 * The chain of frontend.inc, with the ramp cell at VTHR on the comparator
-xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xcsa  vdd 0 in out out tp csarst ib_csa ib_fold ib_mf csa
-xinj  vdd 0 tp vcal inj tprst ib_inj inject
-xshp  vdd 0 out sho sho vbl ib_shp shaper
-xpdh  vdd 0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
-xrmp  vdd 0 ramp vthr vstart rarm rrun t0 t1 t2 t3 t4 ib_rmp ramp
-xcmp  vdd 0 pdo ramp comp ib_cmp comparator
+xbias vdd   0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vddin 0 in out out tp csarst ib_csa ib_fold ib_mf csa
+xinj  vdd   0 tp vcal inj tprst ib_inj inject
+xshp  vdd   0 out sho sho vbl ib_shp shaper
+xpdh  vdd   0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
+xrmp  vdd   0 ramp vthr vstart rarm rrun t0 t1 t2 t3 t4 ib_rmp ramp
+xcmp  vdd   0 pdo ramp comp ib_cmp comparator
 
 * ---------------------------------------------------------------- controls
 * Armed as the controller holds it, with trim 16: CSA reset open, PDO tied

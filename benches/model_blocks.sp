@@ -11,13 +11,13 @@ model_blocks: block runs that set the channel model's parameters
 * ---------------------------------------------------------------- channel
 * Every analog block of the channel, with the ramp on the comparator's
 * inverting input as in the channel top level.
-xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xcsa  vdd 0 in out out tp csarst ib_csa ib_fold ib_mf csa
-xinj  vdd 0 tp vcal inj tprst ib_inj inject
-xshp  vdd 0 out sho sho vbl ib_shp shaper
-xpdh  vdd 0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
-xrmp  vdd 0 ramp vthr vstart ramparm ramprun t0 t1 t2 t3 t4 ib_rmp ramp
-xcmp  vdd 0 pdo ramp comp ib_cmp comparator
+xbias vdd   0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vddin 0 in out out tp csarst ib_csa ib_fold ib_mf csa
+xinj  vdd   0 tp vcal inj tprst ib_inj inject
+xshp  vdd   0 out sho sho vbl ib_shp shaper
+xpdh  vdd   0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
+xrmp  vdd   0 ramp vthr vstart ramparm ramprun t0 t1 t2 t3 t4 ib_rmp ramp
+xcmp  vdd   0 pdo ramp comp ib_cmp comparator
 
 * ---------------------------------------------------------------- timing
 * Nine charges 15 us apart, then the test charge. Each conversion holds

@@ -18,10 +18,10 @@ rstart  vstarts vstart  1k
 * ---------------------------------------------------------------- blocks
 * The ramp drives the comparator as in the channel. The PDH is held in
 * reset on VBL, so PDO sits at the baseline as it does while armed.
-xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xpdh  vdd 0 vbl pdo pdo hi lo ib_pdh pdh
-xrmp  vdd 0 ramp vthr vstart ramparm ramprun t0 t1 t2 t3 t4 ib_rmp ramp
-xcmp  vdd 0 pdo ramp comp ib_cmp comparator
+xbias vdd   0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xpdh  vdd   0 vbl pdo pdo hi lo ib_pdh pdh
+xrmp  vdd   0 ramp vthr vstart ramparm ramprun t0 t1 t2 t3 t4 ib_rmp ramp
+xcmp  vdd   0 pdo ramp comp ib_cmp comparator
 
 * ---------------------------------------------------------------- timing
 * One ramp every 5 us: VSTART from 0.3 us, RUN from 0.6 us to 4.8 us. The

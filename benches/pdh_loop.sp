@@ -12,12 +12,12 @@
 * ---------------------------------------------------------------- front end
 * The chain of frontend.inc, with the PDH feedback input split off PDO for
 * the probe
-xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xcsa  vdd 0 in out out tp csarst ib_csa ib_fold ib_mf csa
-xinj  vdd 0 tp vcal inj tprst ib_inj inject
-xshp  vdd 0 out sho sho vbl ib_shp shaper
-xpdh  vdd 0 sho pdo pfb pdhrst pdhhold ib_pdh pdh
-xcmp  vdd 0 pdo vthr comp ib_cmp comparator
+xbias vdd   0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vddin 0 in out out tp csarst ib_csa ib_fold ib_mf csa
+xinj  vdd   0 tp vcal inj tprst ib_inj inject
+xshp  vdd   0 out sho sho vbl ib_shp shaper
+xpdh  vdd   0 sho pdo pfb pdhrst pdhhold ib_pdh pdh
+xcmp  vdd   0 pdo vthr comp ib_cmp comparator
 
 * ---------------------------------------------------------------- controls
 * tracking: CSA reset open, PDH reset open, no hold, plate at VCAL. The

@@ -7,12 +7,12 @@
 
 * ---------------------------------------------------------------- chain
 .include $ROOT/circuits/csa.spice
-xbias vdd 0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
-xcsa  vdd 0 in out out tp csarst ib_csa ib_fold ib_mf csa
-xshp  vdd 0 out sho fb vbl ib_shp shaper
-xpdh  vdd 0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
-xcmp  vdd 0 pdo vthr comp ib_cmp comparator
-xinj  vdd 0 tp vcal inj tprst ib_inj inject
+xbias vdd   0 iref ib_csa ib_fold ib_mf ib_shp ib_pdh ib_rmp ib_cmp ib_inj bias
+xcsa  vddin 0 in out out tp csarst ib_csa ib_fold ib_mf csa
+xshp  vdd   0 out sho fb vbl ib_shp shaper
+xpdh  vdd   0 sho pdo pdo pdhrst pdhhold ib_pdh pdh
+xcmp  vdd   0 pdo vthr comp ib_cmp comparator
+xinj  vdd   0 tp vcal inj tprst ib_inj inject
 
 * ---------------------------------------------------------------- controls
 * armed: CSA reset open, PDH reset closed, plate at VCAL

@@ -12,8 +12,10 @@
 .csparam tstop    = {tstop}
 
 * ---------------------------------------------------------------- power-up
-* supply.inc with VDD and IREF ramped together from 0 V
+* supply.inc with the supplies and IREF ramped together from 0 V
+vddin   vddin   0       pwl(0 0 {tramp} {vdd})
 vdd     vdd     0       pwl(0 0 {tramp} {vdd})
+vddd    vddd    0       pwl(0 0 {tramp} {vdd})
 vddb    vddb    0       pwl(0 0 {tramp} {vdd})
 iref    irefs   0       pwl(0 0 {tramp} 10u)
 rirefp  irefs   0       100meg
