@@ -2,6 +2,7 @@
 # ngspice.py  run folder and batch runs for command benches
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 
 PDK_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -36,6 +37,29 @@ def prepare(folder, header, netlist_text):
         handle.write("\n".join(init) + "\n")
 
 
+def link_images(deck_text, folder):
+    """deck_text with each d_cosim image reached through a link in folder.
+
+    ngspice lowercases the path in sim_args, so an image under a folder with
+    capital letters would not be found. Each image gets a lowercase link in
+    the run folder, and the deck names the link.
+    """
+    images = []
+
+    def relink(match):
+        path = match.group(2)
+        if path not in images:
+            images.append(path)
+        link = f"cosim{images.index(path)}.vvp"
+        target = os.path.join(folder, link)
+        if os.path.lexists(target):
+            os.remove(target)
+        os.symlink(os.path.abspath(path), target)
+        return f'{match.group(1)}"./{link}"'
+
+    return re.sub(r'(sim_args\s*=\s*\[\s*)"([^"]+)"', relink, deck_text, flags=re.IGNORECASE)
+
+
 def start(deck_text, folder, name):
     """Batch ngspice on deck_text as NAME.sp in folder, in the background.
 
@@ -45,7 +69,7 @@ def start(deck_text, folder, name):
     """
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text)
+        handle.write(link_images(deck_text, folder))
     with open(os.path.join(folder, name + ".log"), "w") as out, \
             open(os.path.join(folder, name + ".err"), "w") as err:
         process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err,

@@ -51,7 +51,10 @@ cl_t0        t0        0  10f
 save v(vdd) v(csa_rst) v(pdh_rst) v(pdh_hold) v(ramp_arm) v(ramp_run) v(inj) v(tprst)
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(valid) v(comp)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_busy) v(cal_pinned)
-tran 1n 30u
+* Trapezoidal integration and a 5 ns step limit, as in the channel deck
+option reltol=1e-3 method=trap
+set xtrtol=7
+tran 1n 30u 0 5n
 
 * Edge times at half supply
 let half = 0.5 * v(vdd)[0]
