@@ -15,6 +15,6 @@ xcmp  VDD     VSS PDO RAMP COMP IB_CMP comparator
 
 * ---------------------------------------------------------------- controller
 xlog  DVDD VSS CLK RST_N COMP CAL_EN TS4 TS3 TS2 TS1 TS0
-+ CSA_RST PDH_RST PDH_HOLD RAMP_ARM RAMP_RUN INJ TPRST T4 T3 T2 T1 T0
++ CSA_RST PDH_RST PDH_HOLD RAMP_ARM RAMP_RUN INJ TPRST BL_FAST T4 T3 T2 T1 T0
 + C7 C6 C5 C4 C3 C2 C1 C0 VALID CAL_BUSY CAL_PINNED logic
 .ends channel

@@ -2,7 +2,7 @@
 * logic.spice  sequencer co-simulated in Icarus through d_cosim
 * ----------------------------------------------------------------------------
 .subckt logic VDD VSS CLK RST_N COMP CAL_EN TS4 TS3 TS2 TS1 TS0
-+ CSA_RST PDH_RST PDH_HOLD RAMP_ARM RAMP_RUN INJ TPRST T4 T3 T2 T1 T0
++ CSA_RST PDH_RST PDH_HOLD RAMP_ARM RAMP_RUN INJ TPRST BL_FAST T4 T3 T2 T1 T0
 + C7 C6 C5 C4 C3 C2 C1 C0 VALID CAL_BUSY CAL_PINNED
 
 * ---------------------------------------------------------------- bridges
@@ -25,17 +25,17 @@ Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(COMP VSS) %vd(CAL_EN VSS)
 
 * ---------------------------------------------------------------- controller
 Actrl [d_clk d_rst_n d_comp d_cal_en d_ts4 d_ts3 d_ts2 d_ts1 d_ts0]
-+ [d_csa_rst d_pdh_rst d_pdh_hold d_ramp_arm d_ramp_run d_inj d_tprst
++ [d_csa_rst d_pdh_rst d_pdh_hold d_ramp_arm d_ramp_run d_inj d_tprst d_bl_fast
 + d_t4 d_t3 d_t2 d_t1 d_t0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid
 + d_cal_busy d_cal_pinned]
 + popsca_ctrl_model
 
 * ---------------------------------------------------------------- outputs
 * dac_bridge levels are referred to node 0, so VSS must be the bench ground
-Aout [d_csa_rst d_pdh_rst d_pdh_hold d_ramp_arm d_ramp_run d_inj d_tprst
+Aout [d_csa_rst d_pdh_rst d_pdh_hold d_ramp_arm d_ramp_run d_inj d_tprst d_bl_fast
 + d_t4 d_t3 d_t2 d_t1 d_t0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid
 + d_cal_busy d_cal_pinned]
-+ [a_csa_rst a_pdh_rst a_pdh_hold a_ramp_arm a_ramp_run a_inj a_tprst
++ [a_csa_rst a_pdh_rst a_pdh_hold a_ramp_arm a_ramp_run a_inj a_tprst a_bl_fast
 + a_t4 a_t3 a_t2 a_t1 a_t0 a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_valid
 + a_cal_busy a_cal_pinned]
 + logic_out
@@ -49,6 +49,7 @@ XB_RAMP_ARM    RAMP_ARM    a_ramp_arm    VDD VSS sg13g2_buf_1
 XB_RAMP_RUN    RAMP_RUN    a_ramp_run    VDD VSS sg13g2_buf_1
 XB_INJ         INJ         a_inj         VDD VSS sg13g2_buf_1
 XB_TPRST       TPRST       a_tprst       VDD VSS sg13g2_buf_1
+XB_BL_FAST     BL_FAST     a_bl_fast     VDD VSS sg13g2_buf_1
 XB_T4          T4          a_t4          VDD VSS sg13g2_buf_1
 XB_T3          T3          a_t3          VDD VSS sg13g2_buf_1
 XB_T2          T2          a_t2          VDD VSS sg13g2_buf_1
@@ -83,6 +84,7 @@ cw_ramp_arm    RAMP_ARM    VSS  20f
 cw_ramp_run    RAMP_RUN    VSS  20f
 cw_inj         INJ         VSS  20f
 cw_tprst       TPRST       VSS  20f
+cw_bl_fast     BL_FAST     VSS  20f
 cw_t4          T4          VSS  20f
 cw_t3          T3          VSS  20f
 cw_t2          T2          VSS  20f

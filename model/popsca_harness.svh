@@ -13,7 +13,7 @@
     logic       cal_en = 1'b0;
     logic [4:0] trim_set = 5'd16;
     logic       comp;
-    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst;
+    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst, bl_fast;
     logic       valid, cal_busy, cal_pinned;
     logic [4:0] trim;
     logic [7:0] code;
@@ -31,6 +31,7 @@
         .ramp_run   (ramp_run),
         .inj        (inj),
         .tp_rst     (tp_rst),
+        .bl_fast    (bl_fast),
         .trim       (trim),
         .code       (code),
         .valid      (valid),

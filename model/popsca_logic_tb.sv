@@ -11,7 +11,9 @@ module popsca_logic_tb;
     localparam int  PLATE    = 500;
     localparam int  INJECT   = 10;
     localparam int  WATCHDOG = 400;
-    localparam int  REARM    = 50;
+    localparam int  QUIET    = 20;
+    localparam int  REARM    = 30;
+    localparam int  FIXED_REARM = 50;      // cycles from VALID, the re-arm of a fixed restore
     localparam real SATURATING = 7.5;      // fC, counted at trim 0
 
     // ------------------------------------------------------------------------
@@ -89,8 +91,22 @@ module popsca_logic_tb;
         channel.quiet();
         wait_cycles(5);
         check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !inj && tp_rst
-              && !valid && !cal_busy, "reset levels");
+              && bl_fast && !valid && !cal_busy, "reset levels");
         rst_n = 1'b1;
+    endtask
+
+    // After a conversion the PDH follows SHO, and the channel re-arms once
+    // COMP has been low for QUIET cycles and REARM cycles more. The wait
+    // ends a few cycles after that.
+    task automatic wait_rearm();
+        int low;
+        if (!pdh_rst) @(posedge pdh_rst);
+        low = 0;
+        while (low < LATENCY + QUIET + REARM + 2) begin
+            @(posedge clk);
+            low = comp ? 0 : low + 1;
+        end
+        #1;
     endtask
 
     task automatic convert(input real charge, output int result);
@@ -100,7 +116,9 @@ module popsca_logic_tb;
         @(posedge valid);
         #1 result = code;
         check(valid_count == previous + 1, "one VALID for one charge");
-        wait_cycles(REARM + 10);
+        wait_rearm();
+        check(valid_count == previous + 1 && pdh_rst && ramp_arm,
+              $sformatf("%0.2f fC: no conversion of its tail before re-arming", charge));
     endtask
 
     // ------------------------------------------------------------------------
@@ -120,6 +138,7 @@ module popsca_logic_tb;
             @(negedge tp_rst);
             #1;
             check(trim == value, $sformatf("trial %0d at trim %0d, expected %0d", trial, trim, value));
+            check(!bl_fast, $sformatf("trial %0d: BL_FAST low", trial));
             @(posedge inj);
             #1;
             check(cycles(t_inj_rise, t_tp_fall) == PLATE, "INJ 500 cycles after the plate opens");
@@ -166,7 +185,7 @@ module popsca_logic_tb;
 
     initial begin
         int  chosen, value, seed, nominal, previous, injections;
-        real measured;
+        real measured, tail;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         channel.noise_on = 1'b0;
         wait (channel.shape_peak > 0.0);
@@ -235,25 +254,49 @@ module popsca_logic_tb;
         start(1'b0, 5'(nominal));
         wait_cycles(SETTLE + 20);
 
-        // a charge inside the reset window: COMP is high at re-arm, so the
-        // next conversion starts at once and the channel arms again after it.
-        // The settle wait first lets the 16 fC undershoot pass; on it, 2 fC
-        // never reached the threshold at slow_cold.
+        // a charge inside the reset window is never converted: once the PDH
+        // follows SHO, COMP stays high until its tail is below VTHR, and the
+        // channel re-arms only after that. The settle wait first lets the
+        // 16 fC undershoot pass; on it, 2 fC never reached the threshold at
+        // slow_cold.
         wait_cycles(SETTLE);
         channel.particle(2.0);
         @(posedge valid);
         wait_cycles(5);
         previous = valid_count;
         channel.particle(4.0);
-        @(negedge pdh_rst);
-        #1;
-        check(cycles($realtime, t_valid) <= REARM + 4, "re-arm with COMP high converts at once");
-        @(posedge valid);
-        #1;
-        check(valid_count == previous + 1, "one conversion for the charge in the reset window");
+        wait_cycles(FIXED_REARM + 20);
+        check(comp && pdh_rst && ramp_arm, "COMP high on the charge in the reset window, PDH following");
+        wait_rearm();
+        check(valid_count == previous, "no conversion for the charge in the reset window");
         wait_cycles(SETTLE);
         convert(4.0, value);
         check(value >= 120 && value <= 136, $sformatf("4 fC after the reset window reads %0d", value));
+
+        // 3 fC arriving during a conversion is on its tail, above VTHR, at
+        // the re-arm time of a fixed restore, which would have converted
+        // that tail. The rule waits for the tail instead.
+        wait_cycles(SETTLE);
+        previous = valid_count;
+        channel.particle(3.0);
+        @(posedge ramp_run);
+        wait_cycles(70);
+        channel.particle(3.0);
+        @(posedge valid);
+        #1;
+        check(valid_count == previous + 1 && code >= 80 && code <= 120,
+              $sformatf("3 fC reads %0d with the second 3 fC arriving while held", code));
+        wait_cycles(FIXED_REARM - 1);
+        tail = channel.sho - channel.sho_base_v;
+        $display("tail_3fc_mv = %0.1f", tail * 1.0e3);
+        check(tail > channel.trigger_mv * 1.0e-3 && comp,
+              $sformatf("the 3 fC tail is %0.1f mV at the fixed re-arm time, above the %0.1f mV trigger",
+                        tail * 1.0e3, channel.trigger_mv));
+        wait_rearm();
+        check(valid_count == previous + 1, "no second conversion for a 3 fC tail above VTHR");
+        wait_cycles(SETTLE);
+        convert(4.0, value);
+        check(value >= 120 && value <= 136, $sformatf("4 fC after the 3 fC tail reads %0d", value));
 
         // reset during a conversion and a charge while the CSA is in reset
         wait_cycles(SETTLE);

@@ -9,7 +9,8 @@ module popsca_ctrl #(
     parameter int SETTLE_CYCLES      = 2000,
     parameter int WAIT_CYCLES        = 100,
     parameter int PDH_RST_CYCLES     = 20,
-    parameter int REARM_CYCLES       = 50,
+    parameter int QUIET_CYCLES       = 20,
+    parameter int REARM_CYCLES       = 30,
     parameter int WATCHDOG_CYCLES    = 400,
     parameter int PLATE_CYCLES       = 500,
     parameter int INJECT_CYCLES      = 10,
@@ -27,6 +28,7 @@ module popsca_ctrl #(
     output logic       ramp_run,
     output logic       inj,
     output logic       tp_rst,
+    output logic       bl_fast,
     output logic [4:0] trim,
     output logic [7:0] code,
     output logic       valid,
@@ -61,7 +63,7 @@ module popsca_ctrl #(
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         START,
         SETTLE,
         PLATE,
@@ -69,7 +71,9 @@ module popsca_ctrl #(
         ARMED,
         WAIT,
         CONVERT,
-        RESTORE
+        RESTORE,
+        QUIET,
+        REARM
     } state_t;
 
     state_t      state;
@@ -83,7 +87,8 @@ module popsca_ctrl #(
 
     // Every wait is compared against the 12-bit timer
     if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 4096 || WAIT_CYCLES < 1 || WAIT_CYCLES > 4096
-        || PDH_RST_CYCLES < 1 || PDH_RST_CYCLES > 4096 || REARM_CYCLES < 1 || REARM_CYCLES > 4096
+        || PDH_RST_CYCLES < 1 || PDH_RST_CYCLES > 4096 || QUIET_CYCLES < 1 || QUIET_CYCLES > 4096
+        || REARM_CYCLES < 1 || REARM_CYCLES > 4096
         || WATCHDOG_CYCLES < 1 || WATCHDOG_CYCLES > 4096 || PLATE_CYCLES < 1 || PLATE_CYCLES > 4096
         || INJECT_CYCLES < 1 || INJECT_CYCLES > 4096
         || CAL_TIMEOUT_CYCLES < 1 || CAL_TIMEOUT_CYCLES > 4096) begin : timer_range
@@ -95,14 +100,18 @@ module popsca_ctrl #(
         $error("INJECT_CYCLES must be shorter than WATCHDOG_CYCLES");
     end
 
-    assign watchdog = (state != SETTLE) && (state != PLATE) && (state != ARMED)
+    // The quiet wait has no watchdog. Ending it would arm on a high COMP and
+    // convert a tail, so a COMP that never falls keeps the channel there with
+    // the PDH following SHO, no VALID and CAL_BUSY still high in a search,
+    // until COMP stays low or RST_N is asserted.
+    assign watchdog = (state == INJECT || state == WAIT || state == CONVERT)
                    && (timer == 12'(WATCHDOG_CYCLES - 1));
 
     // A trial ends after its restore, or as code 0 when INJ brings no trigger
     assign cal_timeout = cal_busy && (state == ARMED) && !comp_level
                       && (timer == 12'(CAL_TIMEOUT_CYCLES - 1));
     assign trial_end   = cal_timeout
-                      || (cal_busy && (state == RESTORE) && (timer == 12'(REARM_CYCLES - 1)));
+                      || (cal_busy && (state == REARM) && (timer == 12'(REARM_CYCLES - 1)));
     assign trial_keep  = !cal_timeout && (code > CAL_TARGET);
 
     always_ff @(posedge clk or negedge reset_n_int) begin
@@ -117,6 +126,7 @@ module popsca_ctrl #(
             ramp_run <= 1'b0;
             inj      <= 1'b0;
             tp_rst   <= 1'b1;
+            bl_fast  <= 1'b1;
             code     <= '0;
             valid    <= 1'b0;
             cal_busy <= 1'b0;
@@ -131,9 +141,12 @@ module popsca_ctrl #(
                     csa_rst <= 1'b0;
                 end
 
+                // BL_FAST keeps the baseline holder fast from reset to the end
+                // of the first settle. The trials' settle waits run it slow.
                 SETTLE:
                     if (timer == 12'(SETTLE_CYCLES - 1)) begin
-                        timer <= '0;
+                        timer   <= '0;
+                        bl_fast <= 1'b0;
                         if (step != '0) begin
                             state    <= PLATE;
                             tp_rst   <= 1'b0;
@@ -198,11 +211,26 @@ module popsca_ctrl #(
                         count <= count + 8'd1;
                     end
 
-                RESTORE: begin
+                RESTORE:
                     if (timer == 12'(PDH_RST_CYCLES - 1)) begin
+                        state    <= QUIET;
+                        timer    <= '0;
                         pdh_rst  <= 1'b1;
                         pdh_hold <= 1'b0;
                     end
+
+                // The timer counts consecutive low cycles of COMP, so a tail
+                // still above VTHR, or one that bounces, restarts it. The
+                // first two cycles see COMP from before PDH_RST rose.
+                QUIET:
+                    if (comp_level) begin
+                        timer <= '0;
+                    end else if (timer == 12'(QUIET_CYCLES - 1)) begin
+                        state <= REARM;
+                        timer <= '0;
+                    end
+
+                REARM:
                     if (timer == 12'(REARM_CYCLES - 1)) begin
                         timer <= '0;
                         if (cal_busy) begin
@@ -212,17 +240,19 @@ module popsca_ctrl #(
                             state <= ARMED;
                         end
                     end
-                end
 
                 default: begin
-                    state <= RESTORE;
-                    timer <= '0;
+                    state    <= RESTORE;
+                    timer    <= '0;
+                    ramp_run <= 1'b0;
+                    ramp_arm <= 1'b1;
+                    inj      <= 1'b0;
                 end
             endcase
 
-            // Any state outside SETTLE, PLATE and ARMED that outlasts the
-            // watchdog is sent to RESTORE with the ramp back at VTHR first.
-            if (watchdog && state != CONVERT && state != RESTORE) begin
+            // INJECT or WAIT outlasting the watchdog is sent to RESTORE with
+            // the ramp back at VTHR first.
+            if (watchdog && state != CONVERT) begin
                 state    <= RESTORE;
                 timer    <= '0;
                 ramp_run <= 1'b0;

@@ -7,7 +7,7 @@
 // the order below must match the adc_bridge and dac_bridge lists in logic.
 module popsca_ctrl_cosim (
     input  logic [8:0]  inputs,
-    output logic [22:0] outputs
+    output logic [23:0] outputs
 );
 
     popsca_ctrl ctrl (
@@ -16,13 +16,14 @@ module popsca_ctrl_cosim (
         .comp       (inputs[6]),
         .cal_en     (inputs[5]),
         .trim_set   (inputs[4:0]),
-        .csa_rst    (outputs[22]),
-        .pdh_rst    (outputs[21]),
-        .pdh_hold   (outputs[20]),
-        .ramp_arm   (outputs[19]),
-        .ramp_run   (outputs[18]),
-        .inj        (outputs[17]),
-        .tp_rst     (outputs[16]),
+        .csa_rst    (outputs[23]),
+        .pdh_rst    (outputs[22]),
+        .pdh_hold   (outputs[21]),
+        .ramp_arm   (outputs[20]),
+        .ramp_run   (outputs[19]),
+        .inj        (outputs[18]),
+        .tp_rst     (outputs[17]),
+        .bl_fast    (outputs[16]),
         .trim       (outputs[15:11]),
         .code       (outputs[10:3]),
         .valid      (outputs[2]),

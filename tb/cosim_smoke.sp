@@ -29,7 +29,7 @@ XB_TS0   ts0      low_src   vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- controller
 Xlogic vdd 0 clk rst_n comp cal_en ts4 ts3 ts2 ts1 ts0
-+ csa_rst pdh_rst pdh_hold ramp_arm ramp_run inj tprst t4 t3 t2 t1 t0
++ csa_rst pdh_rst pdh_hold ramp_arm ramp_run inj tprst bl_fast t4 t3 t2 t1 t0
 + c7 c6 c5 c4 c3 c2 c1 c0 valid cal_busy cal_pinned logic
 
 * ---------------------------------------------------------------- loads

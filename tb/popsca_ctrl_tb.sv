@@ -20,7 +20,10 @@ module popsca_ctrl_tb;
     localparam int  PLATE      = 500;            // cycles
     localparam int  INJECT     = 10;             // cycles
     localparam int  LISTEN     = 400;            // cycles after INJ falls
-    localparam int  REARM      = 50;             // cycles
+    localparam int  PDH_RST    = 20;             // cycles from VALID to the PDH following
+    localparam int  QUIET      = 20;             // cycles of COMP low before the re-arm wait
+    localparam int  REARM      = 30;             // cycles
+    localparam int  RESTORE    = PDH_RST + QUIET + REARM;   // VALID to armed, COMP low
 
     // ------------------------------------------------------------------------
     // DUT
@@ -30,7 +33,7 @@ module popsca_ctrl_tb;
     logic       comp;
     logic       cal_en = 1'b0;
     logic [4:0] trim_set = 5'd21;
-    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst;
+    logic       csa_rst, pdh_rst, pdh_hold, ramp_arm, ramp_run, inj, tp_rst, bl_fast;
     logic [4:0] trim;
     logic [7:0] code;
     logic       valid;
@@ -49,6 +52,7 @@ module popsca_ctrl_tb;
         .ramp_run   (ramp_run),
         .inj        (inj),
         .tp_rst     (tp_rst),
+        .bl_fast    (bl_fast),
         .trim       (trim),
         .code       (code),
         .valid      (valid),
@@ -74,6 +78,11 @@ module popsca_ctrl_tb;
 
     function automatic int cycles(input realtime later, input realtime earlier);
         return $rtoi((later - earlier) / PERIOD + 0.5);
+    endfunction
+
+    // Rising CLK edges after earlier, up to and including later
+    function automatic int edges_between(input realtime later, input realtime earlier);
+        return $rtoi($floor((later - PERIOD / 2) / PERIOD)) - $rtoi($floor((earlier - PERIOD / 2) / PERIOD));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -147,7 +156,7 @@ module popsca_ctrl_tb;
     realtime t_rst_rise, t_csa_fall;
     realtime t_pdh_rst_fall, t_pdh_rst_rise, t_hold_rise, t_hold_fall;
     realtime t_arm_fall, t_arm_rise, t_run_rise, t_run_fall;
-    realtime t_valid_rise, t_comp_fall;
+    realtime t_valid_rise, t_comp_fall, t_bl_fast_fall;
     int      output_events = 0;
     int      conversions = 0;
     bit      inj_seen = 1'b0;
@@ -157,6 +166,7 @@ module popsca_ctrl_tb;
     int      busy_rises = 0;
     int      pinned_rises = 0;
     int      trim_changes = 0;
+    int      bl_fast_rises = 0;
 
     always @(posedge rst_n)    t_rst_rise     = $realtime;
     always @(negedge csa_rst)  t_csa_fall     = $realtime;
@@ -177,6 +187,8 @@ module popsca_ctrl_tb;
     always @(posedge tp_rst)   t_tp_rst_rise  = $realtime;
     always @(negedge cal_busy) t_busy_fall    = $realtime;
     always @(trim)             trim_changes++;
+    always @(negedge bl_fast)  t_bl_fast_fall = $realtime;
+    always @(posedge bl_fast)  bl_fast_rises++;
 
     always @(posedge cal_busy) begin
         t_busy_rise = $realtime;
@@ -189,7 +201,7 @@ module popsca_ctrl_tb;
     end
 
     always @(csa_rst or pdh_rst or pdh_hold or ramp_arm or ramp_run or inj
-             or tp_rst or trim or code or valid or cal_busy or cal_pinned)
+             or tp_rst or bl_fast or trim or code or valid or cal_busy or cal_pinned)
         output_events++;
 
     // ------------------------------------------------------------------------
@@ -241,12 +253,30 @@ module popsca_ctrl_tb;
         check(ramp_arm == 1'b1 && ramp_run == 1'b0, "ramp at VTHR while restoring");
     end
 
-    // Level trigger with COMP already high: the next conversion starts on the
-    // edge after re-arming, 51 cycles after VALID.
-    task automatic expect_rearm_trigger();
-        @(negedge pdh_rst);
-        #0.1;
-        check(cycles(t_pdh_rst_fall, t_valid_rise) == 51, "re-arm 50 cycles after restore start");
+    // COMP is released for low_cycles and raised again, 3 ns after an edge.
+    // Low for QUIET cycles or more, the channel is armed 30 cycles after the
+    // count and the level trigger drops PDH_RST on the next edge. Shorter, the
+    // count restarts and nothing happens for the next 200 cycles.
+    task automatic quiet_then_high(input int low_cycles, input string label);
+        realtime released;
+        int      conversions_before;
+        conversions_before = conversions;
+        comp_forced = 1'b0;
+        released = $realtime;
+        wait_edges(low_cycles);
+        comp_forced = 1'b1;
+        if (low_cycles >= QUIET) begin
+            @(negedge pdh_rst);
+            #0.1;
+            check(edges_between(t_pdh_rst_fall, released) == LATENCY + QUIET + REARM + 1,
+                  $sformatf("%s: COMP low %0d cycles, armed %0d cycles after the count",
+                            label, low_cycles, REARM));
+        end else begin
+            wait_edges(200);
+            check(pdh_rst && !pdh_hold && ramp_arm && !ramp_run && conversions == conversions_before
+                  && t_pdh_rst_fall < released,
+                  $sformatf("%s: COMP low %0d cycles, the count restarts", label, low_cycles));
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -268,10 +298,10 @@ module popsca_ctrl_tb;
         comp_forced = 1'b0;
         @(posedge valid);
         #0.1;
-        dead_time = t_valid_rise + 50 * PERIOD - trigger_time;
+        dead_time = t_valid_rise + RESTORE * PERIOD - trigger_time;
         if (edges + LATENCY < 255 && dead_time > dead_time_max) dead_time_max = dead_time;
         $display("COMP fall after %0d edges, code %0d, dead time %0.0f ns", edges, code, dead_time);
-        wait_edges(60);
+        wait_edges(RESTORE + 10);
     endtask
 
     task automatic start_from_reset(input bit calibrate, input logic [4:0] setting);
@@ -281,7 +311,8 @@ module popsca_ctrl_tb;
         trim_set = setting;
         #0.1;
         check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !inj
-              && tp_rst && code == 8'd0 && !valid && !cal_busy && !cal_pinned, "reset levels");
+              && tp_rst && bl_fast && code == 8'd0 && !valid && !cal_busy && !cal_pinned,
+              "reset levels");
         check(trim == setting, "TRIM follows TRIM_SET in reset");
         wait_edges(5);
         trim_set = ~setting;
@@ -295,6 +326,8 @@ module popsca_ctrl_tb;
         #0.1;
         check(t_csa_fall - t_rst_rise > 2 * PERIOD && t_csa_fall - t_rst_rise < 3 * PERIOD,
               "CSA_RST falls on the third edge after release");
+        check(bl_fast, "BL_FAST high as the CSA is released");
+        bl_fast_rises = 0;
         trim_set = ~setting;
         cal_en   = ~calibrate;
     endtask
@@ -321,8 +354,8 @@ module popsca_ctrl_tb;
 
         test_charge_fc = charge;
         trial_trim = 5'b10000;
-        check(trim == trial_trim && !cal_busy && !cal_pinned && tp_rst && !inj,
-              {label, ": first trial loaded, idle in the first settle"});
+        check(trim == trial_trim && !cal_busy && !cal_pinned && tp_rst && !inj && bl_fast,
+              {label, ": first trial loaded, idle in the first settle with BL_FAST high"});
 
         for (int trial = 0; trial < 6; trial++) begin
             test_bit = (trial < 5) ? 5'b10000 >> trial : 5'b00000;
@@ -331,8 +364,9 @@ module popsca_ctrl_tb;
             @(negedge tp_rst);
             #0.1;
             if (trial == 0)
-                check(cycles(t_tp_rst_fall, t_csa_fall) == SETTLE && t_busy_rise == t_tp_rst_fall,
-                      {label, ": plate released and CAL_BUSY raised as the first settle ends"});
+                check(cycles(t_tp_rst_fall, t_csa_fall) == SETTLE && t_busy_rise == t_tp_rst_fall
+                      && t_bl_fast_fall == t_tp_rst_fall && !bl_fast,
+                      {label, ": plate released, CAL_BUSY raised and BL_FAST low as the first settle ends"});
             else
                 check(cycles(t_tp_rst_fall, last_return) == SETTLE,
                       $sformatf("%s trial %0d: plate released %0d cycles after the return",
@@ -364,8 +398,10 @@ module popsca_ctrl_tb;
                 check(t_pdh_rst_fall > t_inj_fall && cycles(t_pdh_rst_fall, t_inj_fall) <= LISTEN,
                       $sformatf("%s trial %0d: trigger within %0d cycles of INJ falling",
                                 label, trial, LISTEN));
-                check(cycles(t_tp_rst_rise, t_valid_rise) == REARM,
-                      $sformatf("%s trial %0d: plate returned when the restore ends", label, trial));
+                check(t_comp_fall > t_pdh_rst_rise
+                      && edges_between(t_tp_rst_rise, t_comp_fall) == LATENCY + QUIET + REARM,
+                      $sformatf("%s trial %0d: plate returned %0d cycles after COMP has been low for %0d",
+                                label, trial, REARM, QUIET));
             end else begin
                 trial_code = 0;
                 check(cycles(t_tp_rst_rise, t_inj_fall) == LISTEN && code == 8'd0
@@ -386,8 +422,8 @@ module popsca_ctrl_tb;
                       {label, ": CAL_PINNED set with the final trim"});
             else if (trial < 4)
                 check(!cal_pinned, $sformatf("%s trial %0d: CAL_PINNED low", label, trial));
-            check(cal_busy && !inj && ramp_arm && !ramp_run,
-                  $sformatf("%s trial %0d: returned to the settle wait", label, trial));
+            check(cal_busy && !inj && ramp_arm && !ramp_run && !bl_fast && bl_fast_rises == 0,
+                  $sformatf("%s trial %0d: returned to the settle wait with BL_FAST low", label, trial));
             if (trial == 5) decision = "verify";
             else if (keep)  decision = "keep";
             else            decision = "clear";
@@ -428,18 +464,60 @@ module popsca_ctrl_tb;
               $sformatf("trigger on the first edge after %0d settle cycles", SETTLE));
         check(csa_rst == 1'b0 && ramp_arm == 1'b0, "levels in wait");
         check(trim == 5'd21, "TRIM holds the TRIM_SET loaded at reset");
+        check(!bl_fast && cycles(t_bl_fast_fall, t_csa_fall) == SETTLE,
+              "BL_FAST falls as the first settle ends");
         @(posedge ramp_run);
         wait_edges(40);
         comp_forced = 1'b0;
         @(posedge valid);
-        wait_edges(60);
+        wait_edges(RESTORE + 10);
 
         // Code against COMP fall, both sides of saturation
         foreach (edge_list[i]) forced_conversion(edge_list[i]);
         check(dead_time_max > 0.0 && dead_time_max <= 4300.0,
               $sformatf("dead time %0.1f ns within 4.3 us for COMP falling before the watchdog", dead_time_max));
 
-        // Watchdog on a stuck COMP, then the level trigger across re-arm
+        // Re-arm with COMP low as the PDH starts following SHO: COMP raised
+        // during the re-arm wait triggers on the edge after arming
+        comp_forced = 1'b1;
+        @(posedge ramp_run);
+        wait_edges(30);
+        comp_forced = 1'b0;
+        @(posedge valid);
+        wait_edges(PDH_RST + QUIET + 5);
+        comp_forced = 1'b1;
+        @(negedge pdh_rst);
+        #0.1;
+        check(cycles(t_pdh_rst_fall, t_valid_rise) == RESTORE + 1,
+              $sformatf("COMP low after the restore: armed %0d cycles after VALID", RESTORE));
+        @(posedge ramp_run);
+        wait_edges(30);
+
+        // COMP still high when the PDH starts following, as for a tail above
+        // VTHR: no re-arm until COMP has been low for the count
+        comp_forced = 1'b0;
+        @(posedge valid);
+        wait_edges(5);
+        comp_forced = 1'b1;
+        conversions_before = conversions;
+        wait_edges(1000);
+        check(conversions == conversions_before && pdh_rst && !pdh_hold && ramp_arm && !ramp_run
+              && t_pdh_rst_fall < t_valid_rise,
+              "COMP high after the restore: PDH following, no re-arm in 1000 cycles");
+
+        // COMP bouncing low for less than the count
+        quiet_then_high(1, "bounce");
+        quiet_then_high(QUIET - 1, "bounce");
+        quiet_then_high(QUIET, "tail gone");
+        @(posedge ramp_run);
+        wait_edges(60);
+        comp_forced = 1'b0;
+        @(posedge valid);
+        wait_edges(RESTORE + 10);
+        check(conversions == conversions_before + 1, "one conversion after the tail");
+
+        // Watchdog on a stuck COMP: one saturated code, then the channel
+        // waits with the PDH following and converts nothing until COMP falls
         conversions_before = conversions;
         comp_forced = 1'b1;
         @(posedge ramp_run);
@@ -447,19 +525,18 @@ module popsca_ctrl_tb;
         #0.1;
         check(last_by_watchdog && code == 8'd255, "watchdog ends a stuck conversion with 255");
         check(cycles(t_valid_rise, t_run_rise) == 400, "watchdog after 400 cycles");
-        repeat (3) begin
-            expect_rearm_trigger();
-            @(posedge valid);
-            #0.1;
-            check(last_by_watchdog && code == 8'd255, "COMP high across re-arm converts again");
-        end
-        check(conversions - conversions_before == 4, "four conversions with COMP stuck high");
-        expect_rearm_trigger();
+        wait_edges(5000);
+        check(conversions == conversions_before + 1, "one conversion in 5000 cycles with COMP stuck high");
+        check(pdh_rst && !pdh_hold && ramp_arm && !ramp_run && !valid,
+              "COMP stuck high: PDH following, ramp at VTHR");
+        quiet_then_high(QUIET, "COMP released after sticking");
         @(posedge ramp_run);
         wait_edges(77);
         comp_forced = 1'b0;
         @(posedge valid);
-        wait_edges(60);
+        #0.1;
+        check(code == 8'd79 && conversions == conversions_before + 2, "conversion after COMP released");
+        wait_edges(RESTORE + 10);
         check(!ramp_run && ramp_arm && pdh_rst && !pdh_hold, "armed again after COMP released");
 
         // Long idle
@@ -488,17 +565,22 @@ module popsca_ctrl_tb;
         check(code >= 8'd235, $sformatf("8 fC model pulse gives code %0d", code));
         $display("model_code_8fc = %0d", code);
 
-        // Pulse inside the restore window
+        // A pulse inside the restore window holds COMP high once the PDH
+        // follows SHO, and is never converted
         wait_edges(400);
         particle(4.0);
         @(posedge valid);
         wait_edges(10);
+        conversions_before = conversions;
         particle(6.0);
+        wait_edges(1000);
+        check(conversions == conversions_before, "no conversion of a pulse inside the restore window");
+        check(!ramp_run && ramp_arm && pdh_rst, "armed after a pulse inside restore");
+        particle(4.0);
         @(posedge valid);
         #0.1;
-        check(code > 8'd0, "pulse inside restore still converts");
-        wait_edges(600);
-        check(!ramp_run && ramp_arm && pdh_rst, "armed after a pulse inside restore");
+        check(code >= 8'd118 && code <= 8'd138, $sformatf("4 fC after the restore window gives code %0d", code));
+        wait_edges(500);
         use_model = 1'b0;
 
         // Reset in the middle of a conversion
@@ -508,7 +590,7 @@ module popsca_ctrl_tb;
         #1.7;
         rst_n = 1'b0;
         #0.1;
-        check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && code == 8'd0,
+        check(csa_rst && pdh_rst && !pdh_hold && ramp_arm && !ramp_run && bl_fast && code == 8'd0,
               "asynchronous reset during a conversion");
         comp_forced = 1'b0;
 
@@ -565,22 +647,28 @@ module popsca_ctrl_tb;
         wait_edges(1000);
         check(conversions == conversions_before && cal_pinned && !cal_busy, "no charge: armed and idle");
 
-        // COMP stuck high, every trial ended by the watchdog
+        // COMP stuck high in a search: the first trial saturates on the
+        // watchdog and the search waits, plate released, until COMP falls
         busy_rises = 0;
         pinned_rises = 0;
         use_model = 1'b0;
         start_from_reset(1'b1, 5'd16);
         comp_forced = 1'b1;
-        trim_search(0.0, "COMP stuck", final_trim, final_code);
-        check(final_trim == 5'd31 && cal_pinned && final_code == 255 && last_by_watchdog,
-              $sformatf("COMP stuck: trim %0d pinned at 31 by watchdog codes", final_trim));
-        @(posedge ramp_run);
-        wait_edges(40);
-        comp_forced = 1'b0;
+        conversions_before = conversions;
+        @(negedge inj);
         @(posedge valid);
         #0.1;
-        check(code == 8'd42 && !cal_busy && trim == 5'd31, "COMP stuck: particle conversion after the search");
-        wait_edges(60);
+        check(last_by_watchdog && code == 8'd255, "COMP stuck: first trial ends by the watchdog");
+        wait_edges(5000);
+        check(conversions == conversions_before + 1 && cal_busy && !tp_rst && trim == 5'd16
+              && pdh_rst && ramp_arm && !ramp_run && !inj && !bl_fast,
+              "COMP stuck: the search waits in the restore with the plate released");
+        comp_forced = 1'b0;
+        wait_edges(LATENCY + QUIET + REARM - 1);
+        check(!tp_rst, "COMP stuck: plate still released one cycle before the trial ends");
+        wait_edges(1);
+        check(tp_rst && trim == 5'd24 && cal_busy,
+              "COMP stuck: the trial ends 30 cycles after the count and keeps its bit for code 255");
         use_model = 1'b1;
 
         // Reset during a trial's injection

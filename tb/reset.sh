@@ -11,7 +11,8 @@ vvp -n build/tb/reset_test.vvp >> "$log" 2>&1 || { cat "$log" >&2; exit 1; }
 
 unknown=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "$log")
 checked=$(sed -n 's/^outputs_checked = \([0-9]*\)$/\1/p' "$log")
-[ -n "$unknown" ] && [ -n "$checked" ] || { cat "$log" >&2; exit 1; }
+wrong=$(sed -n 's/^wrong_reset_values = \([0-9]*\)$/\1/p' "$log")
+[ -n "$unknown" ] && [ -n "$checked" ] && [ "$wrong" = 0 ] || { cat "$log" >&2; exit 1; }
 
 echo "unknown_outputs = $unknown"
 echo "outputs_checked = $checked"
