@@ -343,7 +343,7 @@ def controller_parameters():
     with open(os.path.join(ROOT, "rtl", "popsca_ctrl.sv")) as handle:
         text = handle.read()
     found = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
-    for name in ("WAIT_CYCLES", "REARM_CYCLES", "WATCHDOG_CYCLES"):
+    for name in ("WAIT_CYCLES", "PDH_RST_CYCLES", "QUIET_CYCLES", "REARM_CYCLES", "WATCHDOG_CYCLES"):
         if name not in found:
             raise DatasheetError(f"rtl/popsca_ctrl.sv has no parameter {name}")
     return found
@@ -351,7 +351,9 @@ def controller_parameters():
 
 def deadtime_table():
     cycles = controller_parameters()
-    sync, wait, rearm, watchdog = 2, cycles["WAIT_CYCLES"], cycles["REARM_CYCLES"], cycles["WATCHDOG_CYCLES"]
+    # COMP falls as PDO is tied to SHO again, so the quiet count starts at once
+    restore = cycles["PDH_RST_CYCLES"] + cycles["QUIET_CYCLES"] + cycles["REARM_CYCLES"]
+    sync, wait, rearm, watchdog = 2, cycles["WAIT_CYCLES"], restore, cycles["WATCHDOG_CYCLES"]
     cases = [("code 128", sync + wait + 129 + rearm), ("code 254", sync + wait + 255 + rearm),
              ("saturated, ended by the watchdog", sync + wait + watchdog + rearm)]
     lines = [[label, str(count), f"{count * CLOCK_NS / 1000:.2f}"] for label, count in cases]
