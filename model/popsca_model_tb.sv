@@ -58,6 +58,10 @@ module popsca_model_tb;
     // chip would average it.
     localparam int MEAN_COUNT = 16;
 
+    // The forgotten charge lets COMP fall as the PDH follows SHO, so the
+    // channel re-arms 70 cycles after VALID, and the next charge comes later.
+    localparam int GAP_CYCLES = 80;
+
     task automatic mean_code(input real charge, output real mean);
         int value;
         mean = 0.0;
@@ -67,7 +71,7 @@ module popsca_model_tb;
             join_none
             convert(charge, value);
             mean += value;
-            repeat (60) @(posedge clk);
+            repeat (GAP_CYCLES) @(posedge clk);
         end
         mean = mean / MEAN_COUNT;
     endtask
@@ -123,7 +127,7 @@ module popsca_model_tb;
                 last_code++;
                 transition[last_code] = charge;
             end
-            repeat (60) @(posedge clk);
+            repeat (GAP_CYCLES) @(posedge clk);
         end
         first_code++;
         if (last_code - first_code < 10) $fatal(1, "INL sweep spans %0d codes", last_code - first_code);
