@@ -286,7 +286,7 @@ module popsca_logic_tb;
         #1;
         check(valid_count == previous + 1 && code >= 80 && code <= 120,
               $sformatf("3 fC reads %0d with the second 3 fC arriving while held", code));
-        wait_cycles(FIXED_REARM - 1);
+        wait_cycles(FIXED_REARM);
         tail = channel.sho - channel.sho_base_v;
         $display("tail_3fc_mv = %0.1f", tail * 1.0e3);
         check(tail > channel.trigger_mv * 1.0e-3 && comp,
