@@ -255,6 +255,15 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    code (124) and power (0.7823 mW). A tanh edge with the 2 ns step left
    that delay wandering from 0 to 1.8 ns, and with trtol 1 it cost more than
    the PULSE clock.
+10. **Tails converted after a fixed restore.** The controller re-armed 50
+    cycles after VALID whatever COMP did, and the trigger is a level, so a
+    tail still above VTHR at that time was converted as a second event. On
+    the model (parameters of a logic bench run at tt, schematic blocks), a
+    3 fC pulse arriving while the one before was held stood 87 mV above
+    VBL at that edge and was converted, and with COMP held high the channel
+    converted code 255 every 451 cycles. The channel now re-arms 30 cycles
+    after COMP has been low for 20 consecutive cycles with PDO tied to SHO,
+    and the logic bench's cases for it fail with the fixed restore.
 
 5 Benches
 ---------
