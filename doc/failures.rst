@@ -260,10 +260,11 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     tail still above VTHR at that time was converted as a second event. On
     the model (parameters of a logic bench run at tt, schematic blocks), a
     3 fC pulse arriving while the one before was held stood 87 mV above
-    VBL at that edge and was converted, and with COMP held high the channel
-    converted code 255 every 451 cycles. The channel now re-arms 30 cycles
-    after COMP has been low for 20 consecutive cycles with PDO tied to SHO,
-    and the logic bench's cases for it fail with the fixed restore.
+    its baseline at that edge and was converted, and with COMP held high
+    the channel converted code 255 every 551 cycles. The channel now
+    re-arms 30 cycles after COMP has been low for 20 consecutive cycles
+    with PDO tied to SHO, and the logic bench's cases for it fail with the
+    fixed restore.
 
 5 Benches
 ---------
