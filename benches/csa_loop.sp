@@ -38,12 +38,34 @@ iinj  0   out dc 0 ac 0
 * ---------------------------------------------------------------- Rf probe
 irf   0   in  dc 0 ac 0
 
+* ---------------------------------------------------------------- Mf copies
+* Followers of the channel's Mf nodes bias copies of Mf and of one replica
+* unit, so that their currents can be read without loading the channel.
+* With one end pulled to VGF the pair carries only the current that enters
+* at the other end, which splits Mf's current into I_F and I_R.
+emin  cin   0 in       0 1
+emfb  cfb   0 fb       0 1
+emgf  cgf   0 xcsa.vgf 0 1
+emnw  cnw   0 xcsa.nw  0 1
+vmmf  cin   cinm 0
+xcm1  cmm   cgf  cinm cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcm2  cfb   cgf  cmm  cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmif  cin   cinf 0
+xcf1  cmf   cgf  cinf cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcf2  cgf   cgf  cmf  cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmir  cfb   cfbr 0
+xcr1  cmr   cgf  cgf  cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcr2  cfbr  cgf  cmr  cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmrp  cfb   cfbp 0
+xcrp  cgf   cgf  cfbp cnw sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * ---------------------------------------------------------------- charge
 * 0.5 fC triangle with 2 ns rise at 1 us, small enough for Mf to stay linear
 isig  0   in  pwl(0 0 1u 0 1.002u 0.25u 1.004u 0)
 
 .control
 save vddin vdd in out fb sho xcsa.vgf vinj#branch vmcsa#branch
+save vmmf#branch vmif#branch vmir#branch vmrp#branch @n.xcsa.xbias.xmms.nsg13_lv_nmos[ids]
 
 * ---------------------------------------------------------------- operating point
 op
@@ -61,6 +83,22 @@ echo "in_vsg = $&in_vsg"
 echo "out_v = $&out_v"
 echo "csa_ua = $&csa_ua"
 echo "rf_static_mohm = $&rf_static_mohm"
+
+* ---------------------------------------------------------------- Mf currents
+* The replica has sixteen units of twice Mf's width, so I_R is its current
+* over 32.
+let i_mf_na   = vmmf#branch*1e9
+let i_f_na    = vmif#branch*1e9
+let i_r_na    = vmir#branch*1e9
+let replica_na = 16*vmrp#branch*1e9
+let sink_na   = @n.xcsa.xbias.xmms.nsg13_lv_nmos[ids]*1e9
+let i_r_replica_na = replica_na/32
+echo "i_mf_na = $&i_mf_na"
+echo "i_f_na = $&i_f_na"
+echo "i_r_na = $&i_r_na"
+echo "replica_na = $&replica_na"
+echo "i_r_replica_na = $&i_r_replica_na"
+echo "sink_na = $&sink_na"
 
 * ---------------------------------------------------------------- loop states
 * The loop is read with the reset switch closed, then armed. The row takes

@@ -63,25 +63,46 @@ XCPB   PB   VDD  cap_cmim w=36u l=36u
 XMPBB  PBD  RSTB PB   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- Mf sink
-* 0.25 uA into sixteen units, one unit out: 16 nA for the replica. Units of
-* 2u/10u keep the ratio within a few percent in weak inversion.
-XMMD1  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD2  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD3  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD4  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD5  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD6  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD7  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD8  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD9  IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD10 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD11 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD12 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD13 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD14 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD15 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMD16 IBMF IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMMS   VGF  IBMF VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* 0.25 uA into sixteen stacked units, one stacked unit out: 16 nA for the
+* replica. The upper devices are cascodes, so the lower ones see the same
+* drain voltage on both sides whatever VGF does. At fast_hot the diode
+* stays below 4 Ut, and the output then matches it only at equal Vds.
+XMMD1  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD2  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD3  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD4  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD5  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD6  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD7  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD8  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD9  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD10 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD11 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD12 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD13 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD14 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD15 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMD16 MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC1  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC2  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC3  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC4  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC5  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC6  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC7  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC8  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC9  IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC10 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC11 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC12 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC13 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC14 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC15 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMC16 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMMS   MFS  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* at slow_cold VGF sits near MFG and this device is in triode, which
+* costs 2 % because XMMS is still saturated
+XMMK   VGF  IBMF MFS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * sets the replica pole near a few us together with XCGC and the gates
 XCVGF  VGF  VDD  cap_cmim w=26u l=26u
 * Mf's gate coupling, 0.8 pF from FB. A step on OUT moves VGF by a share of
