@@ -85,14 +85,14 @@ echo "csa_ua = $&csa_ua"
 echo "rf_static_mohm = $&rf_static_mohm"
 
 * ---------------------------------------------------------------- Mf currents
-* The replica has sixteen units of twice Mf's width, so I_R is its current
-* over 32.
-let i_mf_na   = vmmf#branch*1e9
-let i_f_na    = vmif#branch*1e9
-let i_r_na    = vmir#branch*1e9
-let replica_na = 16*vmrp#branch*1e9
-let sink_na   = @n.xcsa.xbias.xmms.nsg13_lv_nmos[ids]*1e9
+* Each replica unit is twice Mf's W/L, so I_R is the replica current over
+* 32, and the direct reading must agree with it.
+let i_mf_na        = vmmf#branch*1e9
+let i_f_na         = vmif#branch*1e9
+let i_r_na         = vmir#branch*1e9
+let replica_na     = 16*vmrp#branch*1e9
 let i_r_replica_na = replica_na/32
+let sink_na        = @n.xcsa.xbias.xmms.nsg13_lv_nmos[ids]*1e9
 echo "i_mf_na = $&i_mf_na"
 echo "i_f_na = $&i_f_na"
 echo "i_r_na = $&i_r_na"
