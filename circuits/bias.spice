@@ -19,8 +19,8 @@ XMPK   IB_CMP IREF VDD VDD sg13_lv_pmos w=20u  l=10u ng=1 as=6.8p  ad=6.8p  ps=4
 XMPI   IB_INJ IREF VDD VDD sg13_lv_pmos w=20u  l=10u ng=1 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 
 * ---------------------------------------------------------------- Mf sink reference
-* 0.25 uA, one fortieth of the reference by W/L. At W = 1 um the narrow-width
-* shift of Vth raised it by 22 % at every corner, at 4 um by 6 %.
+* 0.25 uA, one fortieth of the reference by W/L. W 4 um keeps the
+* narrow-width shift of Vth to about +6 % at every corner.
 XMPM   IB_MF IREF VDD VDD  sg13_lv_pmos w=4u   l=40u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------- wire loads

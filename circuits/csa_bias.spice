@@ -65,8 +65,8 @@ XMPBB  PBD  RSTB PB   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps
 * ---------------------------------------------------------------- Mf sink
 * 0.25 uA into sixteen stacked units, one stacked unit out: 16 nA for the
 * replica. The upper devices are cascodes, so the lower ones see the same
-* drain voltage on both sides whatever VGF does. At fast_hot the diode
-* stays below 4 Ut, and the output then matches it only at equal Vds.
+* drain voltage on both sides whatever VGF does. This matters at fast_hot,
+* where the diode sits below 4 Ut and a lone output unit read 53 % high.
 XMMD1  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMD2  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMD3  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -100,8 +100,8 @@ XMMC14 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  
 XMMC15 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMC16 IBMF IBMF MFG  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMMS   MFS  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* at slow_cold VGF sits near MFG and this device is in triode, which
-* costs 2 % because XMMS is still saturated
+* In triode at slow_cold, where VGF sits near MFG. XMMS stays saturated,
+* so the current drops by about 2 %.
 XMMK   VGF  IBMF MFS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * sets the replica pole near a few us together with XCGC and the gates
 XCVGF  VGF  VDD  cap_cmim w=26u l=26u

@@ -144,6 +144,21 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     slow_cold and fast_hot, because the best share differs by corner: 0.6
     pF left 0.26 at slow_cold but 1.04 at fast_hot, and 1.0 pF 0.31 at
     fast_hot.
+23. **Replica sink 19 to 34 nA against 16 nA.** Three causes added. The
+    bias cell's 1u/10u source for IB_MF gave 0.30 to 0.31 uA at every
+    corner instead of 0.25 uA, because of the narrow-width shift of its
+    threshold. The sink's output unit had VGF (0.24 to 0.87 V) on its drain
+    against 0.07 to 0.24 V on the diode, which added 23 % at tt and 53 % at
+    fast_hot, where the diode also sat at 2.4 Ut, below saturation. The VGF
+    pull-down switch (0.3u/1u, gate low) leaked 4.5 nA into the sink's node
+    at fast_hot. Fixed in part: a 4u/40u source (0.26 uA, probe of the bias
+    cell alone) and a stacked-diode cascode on the sink, so the lower units
+    see equal drain voltages. The sink now runs at 16.6, 16.3 and 17.5 nA
+    at tt, slow_cold and fast_hot (csa_loop, sink_na, runs loop_tt_1,
+    loop_slow_cold_1 and loop_fast_hot_1, extracted core). The replica
+    still carries 22.1 nA at fast_hot with the switch's leakage. A scratch
+    copy with that switch at L = 10 um left 18.8 nA, 1.3 nA of leakage.
+    The switch belongs to the VGF parts and was not changed here.
 
 2 Shaper and injection
 ----------------------
@@ -283,6 +298,11 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    benches that read a charge amplitude (frontend_linearity, settle,
    peaking, inject) now integrate with the trapezoidal rule, which takes a
    piecewise-linear current exactly at its breakpoints.
+6. **mf_noise saved no noise data.** The noise analysis stopped with "no
+   data saved" while the bench's save list was in place, and before that
+   without convergence while the input source had no AC value. The bench
+   clears the save list with delete all before its noise analyses and gives
+   the source acmag 1.
 
 6 Layout
 --------
@@ -372,3 +392,35 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    0.37 fC), and no VALID came. They now run from 0.5 to 8 fC, and all 18
    runs passed 364 checks; with the planted fault of the trim search 23
    checks failed.
+
+8 Feedback resistance at fast_hot (rf_hot)
+------------------------------------------
+
+Mf's small-signal resistance is Rf = Ut/(I_R + k·I_Mf/n). At 10 Hz, where
+the rf_hot row reads it, the replica holds VGF to OUT, so k is near 1. The
+csa_loop runs at fast_hot give Ut/Rf − I_R between 0.52 and 0.55 nA for
+every replica current tried, against I_Mf of 0.57 nA (the input device's
+gate current takes 0.43 nA of the 1 nA leakage). Rf therefore stays below
+Ut/0.55 nA, about 56 MOhm, even at I_R = 0, and 40 MOhm needs I_R below
+0.22 nA at fast_hot. Once VGF is filtered for the pole-zero cancellation,
+the decay follows Cf·Ut/I_R, and the tauf row (7 us) needs I_R above about
+0.44 nA at fast_hot. The two rows then cannot be met together, so rf_hot is
+out of reach in the planned topology. Mf's noise is shot noise, not
+4kT/Rf, and the enc row bounds it.
+
+Three attempts were made.
+
+1. Replica at 8 nA with 4 pF on VGF: 38.2 MOhm (schematic), but start-up
+   took 58.7 us at tt (item 1.21).
+2. Replica with its source on NW, the copy of IN's potential: 7.0 to
+   14.8 MOhm, because NW missed IN by 8.5 to 22 mV (item 1.21).
+3. The lowest replica current that keeps the tauf row on the present front
+   end, whose gate coupling shortens the decay: XMPM at 1u/80u, a sink of
+   2.3 nA at tt and 3.8 nA at fast_hot (scratch copy of loop_fast_hot_1,
+   sw_csa_loop_fast_hot_w1l80). Rf was 38.2 MOhm at fast_hot with tauf at
+   4.9 us, because the VGF pull-down switch added 4.6 nA to the replica.
+   With that switch also at L = 10 um (sw_csa_loop_fast_hot_w1l80vs10)
+   Rf was 43.6 MOhm and tauf 6.5 us. That circuit was not kept: I_R is
+   then 0.07 nA at tt, where the filtered gate of the cancelled front end
+   would give a decay near 35 us, and the ENC gains only 24 e
+   (Popsca noise budget, section 3.2).
