@@ -158,7 +158,12 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     loop_slow_cold_1 and loop_fast_hot_1, extracted core). The replica
     still carries 22.1 nA at fast_hot with the switch's leakage. A scratch
     copy with that switch at L = 10 um left 18.8 nA, 1.3 nA of leakage.
-    The switch belongs to the VGF parts and was not changed here.
+    The switch belongs to the VGF parts and was not changed here. With the
+    lower replica current at tt and fast_hot, frontend_linearity read 0.35,
+    0.74 and 0.83 LSB at tt, slow_cold and fast_hot (runs fl_tt, fl_slow_cold
+    and fl_fast_hot), against 0.25, 0.74 and 0.64 before, because the 0.8 pF
+    gate coupling was sized against the old currents. Start-up took 37.9,
+    39.4 and 35.7 us (startup bench, runs startup_CORNER).
 
 2 Shaper and injection
 ----------------------
