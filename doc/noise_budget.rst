@@ -353,6 +353,12 @@ Mz term adds Mf's noise divided by N.
      - 38.2
      - 250.3
 
+With the 16 nA sink, ``make noise-budget`` on the circuits of commit 9a35f22
+(schematic of the CSA core) gave the Mf term as 158.4, 163.6 and 128.0 e at
+tt, slow_cold and fast_hot, against 169.5, 167.1 and 149.1 e in section 2,
+where the sink ran at 19 to 34 nA. The enc_e figures of its design runs
+were 253.7, 239.8 and 268.9 e.
+
 On the present front end the gate coupling shortens the decay, so every
 current meets the tauf row. Once the gate is filtered for the cancellation
 (k near zero in the band), the decay follows Cf·Ut/I_R. A scratch copy of
