@@ -21,6 +21,7 @@ import argparse
 import csv
 import glob
 import json
+import math
 import os
 import re
 import sys
@@ -327,6 +328,36 @@ def trigger_table(run):
     return corner_table(run, [(label, "trigger_noise", name, "extracted") for label, name in entries])
 
 
+SUPPLY = [
+    ("1 mV fall on VDD, largest movement (LSB)", "supply_rejection", "psr_vdd_lsb", "extracted"),
+    ("1 mV fall on VDD, SHO's baseline (mV)", "supply_rejection", "vdd_sho_move_mv", "extracted"),
+    ("1 mV fall on VDD, held level (mV)", "supply_rejection", "vdd_hold_move_mv", "extracted"),
+    ("10 mV fall on DVDD, largest movement (LSB)", "supply_rejection", "psr_dvdd_lsb", "extracted"),
+    ("1 mV fall on AVDD_IN, as charge (fC/mV)", "supply_rejection", "avdd_in_fc_per_mv", "extracted"),
+]
+
+ELECTRONS_PER_FC = 6241.5
+
+
+def avdd_in_noise_uv(enc_e, fc_per_mv):
+    """AVDD_IN noise in the shaper's band (uV rms) that grows the ENC by 10 %."""
+    allowed_e = enc_e * math.sqrt(1.1 ** 2 - 1.0)
+    return allowed_e / (fc_per_mv * ELECTRONS_PER_FC) * 1e3
+
+
+def supply_table(run):
+    lines = []
+    for label, bench, name, view in SUPPLY:
+        ran = run.points(bench)
+        lines.append([label, *(number(run.figure(bench, name, c)) if c in ran else "" for c in CORNERS), view])
+    ran = set(run.points("supply_rejection")) & set(run.points("enc"))
+    cells = [number(avdd_in_noise_uv(run.figure("enc", "enc_e", corner),
+                                     run.figure("supply_rejection", "avdd_in_fc_per_mv", corner)))
+             if corner in ran else "" for corner in CORNERS]
+    lines.append(["AVDD_IN noise for 10 % more ENC (uV rms)", *cells, "extracted, with the enc row"])
+    return table(["figure", *CORNERS, "view"], lines)
+
+
 def power_table(run):
     flow_point = run.only_point("flow")
     logic = run.figure("flow", "logic_power_mw", flow_point)
@@ -455,6 +486,7 @@ def main():
         "TABLE linearity": corner_table(run, LINEARITY),
         "TABLE trigger": trigger_table(run),
         "TABLE power": power_table(run),
+        "TABLE supply": supply_table(run),
         "TABLE deadtime": deadtime_table(),
         "TABLE model": model_table(run),
         "TABLE flow": flow_table(run),
