@@ -118,7 +118,9 @@ XCGC   FB   VGF  cap_cmim w=23u l=23u
 * and the 16 nA sink alone took 40 us to bring it down after power-up.
 * VGF ends the reset some 80 mV low, and the replica lifts it back within a
 * few us of the release.
-XMVS   VGF  RST  VGR  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Thick oxide, because the thin-oxide switch passed 4.5 nA into the
+* replica at fast_hot with its gate at VSS.
+XMVS   VGF  RST  VGR  VSS  sg13_hv_nmos w=0.3u l=1u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMVR   VGR  IB   VSS  VSS  sg13_lv_nmos w=0.3u l=10u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------- wire loads

@@ -158,7 +158,10 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     loop_slow_cold_1 and loop_fast_hot_1, extracted core). The replica
     still carries 22.1 nA at fast_hot with the switch's leakage. A scratch
     copy with that switch at L = 10 um left 18.8 nA, 1.3 nA of leakage.
-    The switch belongs to the VGF parts and was not changed here. With the
+    The switch was then made a thick-oxide NMOS of the same size, which
+    passes the reset-time pull-down but no measurable current with its gate
+    low: the replica carries 17.5 nA at fast_hot against a sink of 17.5 nA
+    (csa_loop, signoff sim run hv_cl_fast_hot, extracted core). With the
     lower replica current at tt and fast_hot, frontend_linearity read 0.35,
     0.74 and 0.83 LSB at tt, slow_cold and fast_hot (runs fl_tt, fl_slow_cold
     and fl_fast_hot), against 0.25, 0.74 and 0.64 before, because the 0.8 pF
