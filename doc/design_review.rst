@@ -132,7 +132,7 @@ release. "Pending" rows stand in the sign-off pending list.
      - Mf saturates on large signals at slow_cold, 1.3 to 2 LSB of INL.
      - serious
      - A 0.8 pF capacitor from FB to VGF moves Mf's gate with a share of
-       each step (see D8 and section 3).
+       each step (see D8 and section 6).
      - frontend_linearity bench at every corner, own row; inl on the model
      - inl met; frontend_linearity pending at slow_cold and fast_hot
    * - C3
@@ -230,7 +230,7 @@ table of the README, on the extracted CSA core unless marked schematic.
      - The replica's source is on FB, the drain side of Mf, so it holds
        Mf's reverse current at 0.5 nA. Because VGF follows OUT, the
        small-signal Rf at 10 Hz is near Ut/(I_leak + I_R), 20.6 MOhm at
-       85 C with 1 nA of leakage. The attempts are in section 3.
+       85 C with 1 nA of leakage. The attempts are in section 6.
      - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
        fast_hot); enc at every corner
      - pending; 19.8 MOhm at fast_hot, Mf term 149 e (schematic budget);
@@ -249,7 +249,7 @@ table of the README, on the extracted CSA core unless marked schematic.
        model.
      - frontend_linearity at every corner, own row at most 0.5 LSB
      - pending; 2.2 to 2.6 LSB before the gate coupling, 0.25 to 0.74 LSB with
-       it, see section 3
+       it, see section 6
    * - D9
      - The idle bench could not fail from noise.
      - serious
@@ -274,7 +274,213 @@ table of the README, on the extracted CSA core unless marked schematic.
      - met; in the worst sample COMP rose at 26.8 mV above the baseline,
        against 30 mV for 0.5 fC at tt
 
-3 Open findings
+3 Findings on the drawn channel
+-------------------------------
+
+The channel with the drawn core was put where an instrument would put it
+and reviewed with probe decks on the extracted core. The findings and their
+cover are listed in the following table. Rows marked open belong to later
+stages of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 14 8
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - E1
+     - The input device's source was on VDD, so IN followed VDD 1.006:1
+       and a 1 mV fall gave +338 mV at SHO. The controller shared VDD.
+     - fatal
+     - AVDD_IN for the CSA, VDD for the other analog blocks, DVDD for the
+       controller and its buffers, each from its own source in every
+       bench.
+     - supply_rejection, own rows psr_vdd and psr_dvdd (at most 0.5 LSB);
+       AVDD_IN in fC per mV in the datasheet
+     - @E1@
+   * - E2
+     - No pole-zero cancellation: SHO undershoots 29 % at 3 us after 4
+       fC, so a hit at the re-arm time reads about 30 LSB low.
+     - serious
+     - Matched cancellation Cz = 20 Cf, Mz = 20 Mf into a first stage at
+       IN's potential, non-inverting second stage, two-speed baseline
+       holder.
+     - rearm, own rows rearm_error and rearm_ghost, also under mismatch;
+       frontend_linearity and settle
+     - @E2@
+   * - E3
+     - A 1 to 3 pC hit holds SHO above VTHR for about 6 us and its tail
+       is converted again.
+     - serious
+     - The controller re-arms only once COMP has stayed low for 20 cycles
+       (G1), which also covers a saturated conversion.
+     - overload bench and its row
+     - open: the overload bench belongs to the controller for orbit
+   * - E4
+     - rf_hot cannot be met with VGF following OUT; the replica sink ran
+       at 19 to 34 nA against 16 nA.
+     - serious
+     - Cascoded sink with a 4u/40u reference, thick-oxide VGF pull-down;
+       rf_hot recorded out of reach with its analysis and three attempts.
+     - csa_loop prints Rf, I_R, I_Mf and the replica current; mf_noise
+       bench
+     - @E4@
+   * - E5
+     - Trim, search and controller state are single flops, so one upset
+       moves the gain by up to 24 %.
+     - serious
+     - Triple registers with voting and refresh.
+     - logic bench with upsets
+     - open: the controller for orbit
+   * - E6
+     - The model agreed with the transistors at exactly its 2 LSB limit
+       at two corners.
+     - serious
+     - The model follows the front end from block runs; a wider
+       comparison outside CI.
+     - model-check target
+     - open: the model held to the transistors
+   * - E7
+     - The model's ramp and comparator ran as a second circuit with other
+       mismatch draws.
+     - serious
+     - One circuit for all block runs.
+     - model tests; cal_error_mismatch
+     - open: the model held to the transistors
+   * - E8
+     - Some datasheet and README figures were typed by hand.
+     - serious
+     - Every figure from the run it names.
+     - doc/datasheet.py
+     - open: the model held to the transistors
+   * - E9
+     - A checkout under a folder with capital letters failed every whole-
+       channel run of the model benches, because ngspice lowercases the
+       d_cosim image path.
+     - serious
+     - The project's runner reaches each image through a lowercase link
+       in the run folder.
+     - cosim_path bench, own row cosim_capital_path; tests of the link
+     - @E9@
+   * - E10
+     - The controller's routed power with every flop clocked brings the
+       channel near 1.3 mW.
+     - serious
+     - Clock gating and power from activity.
+     - flow power row
+     - open: the controller for orbit
+
+4 Findings on the changed plan
+------------------------------
+
+The plan changed by those findings was read again. The findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 14 8
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - F1
+     - With the cancellation, Mz's DC current flows through Rs and lifts
+       SHO about 85 mV for each nA through Mf.
+     - fatal
+     - A slow baseline holder returns SHO's DC to VBL.
+     - idle, trigger_noise and settle at every corner
+     - @F1@
+   * - F2
+     - An inverting second stage after the cancelled first stage turns
+       the pulse negative.
+     - fatal
+     - Stage 2 is a passive RC into a non-inverting OTA.
+     - peaking and frontend_linearity at every corner
+     - @F2@
+   * - F3
+     - An offset between SUM1 and IN spoils the cancellation by 3.4 % for
+       each mV while VGF follows OUT.
+     - serious
+     - VGF filtered so that k is near zero in the shaper's band.
+     - rearm prints delta and k
+     - @F3@
+   * - F4
+     - After an overload the released PDH holds the tail, and a rule
+       waiting for COMP low never re-arms.
+     - serious
+     - The PDH follows SHO through the post-overload wait.
+     - overload bench; logic bench with a holding PDH model
+     - open: the controller for orbit
+   * - F5
+     - The ENC budget could not reach 180 e by its own figures and had no
+       rows for the gate current, Mz and Rs.
+     - serious
+     - Budget rows by source; the reachable total stated against the
+       stretch row.
+     - enc; make noise-budget
+     - @F5@
+
+5 Findings on the modes
+-----------------------
+
+The plan's section on the modes was read against the rest of the plan. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 14 8
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - G1
+     - With the undershoot gone a CR-RC tail is 13.8 % of its peak 4.5
+       tau after the charge, so a fixed PDH release converts the tail of
+       1.5 to 4 fC as a ghost.
+     - serious
+     - After every conversion the PDH follows SHO until COMP has stayed
+       low for 20 cycles, and the channel re-arms 30 cycles later.
+     - controller testbench cases; rearm at 2, 3 and 4 fC alone and 8
+       then 4 fC
+     - @G1@
+   * - G2
+     - Halving Rs for 250 ns steps SHO's baseline, and a search after the
+       change trims on the shifted baseline.
+     - serious
+     - A mode change is handled like a reset.
+     - mode-change bench
+     - open: the modes
+   * - G3
+     - The 250 ns code and the pair would push CI past 30 minutes.
+     - serious
+     - Those runs at tt in CI, the rest as make targets.
+     - CI wall time
+     - open: the modes
+   * - G4
+     - A crosstalk row of 0.5 LSB on whole codes reads 0 or at least 1.
+     - serious
+     - Crosstalk read on the held level or the interpolated fall time.
+     - pair crosstalk bench
+     - open: the modes
+   * - G5
+     - A no-hit channel's PDH holds the largest noise excursion since re-
+       arm.
+     - minor
+     - The PDH restarts from SHO when the window opens.
+     - pair bench at two event rates
+     - open: the modes
+
+6 Open findings
 ---------------
 
 D8 was the largest open finding. Mf's restoring current saturates for large

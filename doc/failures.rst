@@ -442,3 +442,51 @@ Three attempts were made.
    then 0.07 nA at tt, where the filtered gate of the cancelled front end
    would give a decay near 35 us, and the ENC gains only 24 e
    (Popsca noise budget, section 3.2).
+
+9 Pole-zero cancelled front end
+-------------------------------
+
+A front end with matched pole-zero cancellation was built and run, and is
+not in this release, because each cut missed rows that the present front
+end meets. Cz was 20 Cf as forty units of Cf's capacitor, and Mz twenty
+copies of Mf from SUM1 to OUT on Mf's gate and well. Stage 1 ran on
+AVDD_IN with IN itself on its non-inverting input, so SUM1 missed IN only
+by the pair's offset, and its Rs||Cs (24 units, about 370 ns) made the CR.
+Stage 2 was a 10 pF RC into a non-inverting OTA whose gain resistor
+returned to a baseline holder, and VGF carried 20 pF with a bypass of
+seven times the replica while BL_FAST was high. All figures are signoff sim
+runs with the extracted core and the other cells schematic. The three cuts
+are listed below.
+
+1. **First cut, one holder OTA with a switched tail.** At tt the 4 fC after
+   8 fC read 0.56 LSB off (rearm_error, met; no COMP high at re-arm), with
+   SUM1 0.62 mV from IN and k of 0.066, and settle read 0.17 LSB. It
+   missed startup (SHO still 1 mV off after 1 ms), frontend_linearity
+   (0.67 LSB), the shaper's margin (54.0 degrees) and the CSA loop's
+   margin at fast_hot (54.5 degrees), and its ENC rose to 283 e at tt
+   against 254 e. Under mismatch the rearm error reached 2.0 to 3.3 LSB,
+   with a sigma of 1.04 mV on SUM1's offset.
+2. **The model on the first cut.** The model followed the new pulse (a
+   fitted CR-RC of order 1.14 to 1.53 and a residual tail of -0.55 to
+   -0.70 % of the peak) and met cal_error at tt and slow_cold (1.86 and
+   1.51 %) but not at fast_hot (3.96 %). In the whole channel the fall of
+   BL_FAST lifted SHO by 175 mV for about 1 us, the comparator triggered
+   on it, and every charge of channel_trim and channel_ends read about 97.
+   The kick came from the holder's tail switch and from the gate charge of
+   the VGF bypass devices.
+3. **Second holder OTA for the fast speed.** A separate fast OTA behind
+   switches at its output devices' sources, a thick-oxide follower on the
+   holder capacitor and the bypass devices' gates returned to FB removed
+   the kick, but SHO still moved 1 to 2 mV when BL_FAST fell and crept back
+   on the slow holder for 0.5 to 0.9 ms (startup missed). The CSA's step
+   into Cz settled more slowly for small charges, and frontend_linearity
+   read 0.82 to 1.07 LSB at tt. The enc deck's operating point found a
+   second DC state of the holder with SHO at 1.18 V (ENC not measured),
+   pdh_loop's sweep of VBL to 0.85 V left the holder's input range, settle
+   read 0.29 LSB at fast_hot, and the CSA loop had 54.45 degrees there.
+
+Two causes remain open. The holder must change speed without moving SHO
+by more than a fraction of a millivolt, because at its slow speed (0.4 ms)
+any step it takes outlasts the start-up row, and Cz loads OUT enough to
+take the CSA loop's margin to its limit at fast_hot. The rearm rows and
+frontend_linearity therefore stay pending on the present front end.

@@ -27,8 +27,9 @@ where the terms add up to more than the design run).
 --------
 
 The table below was printed by ``make noise-budget`` on the circuits of
-commit 6b09123 (schematic of the CSA core, because each term names its
-devices). Figures are ENC in electrons rms.
+commit 6ecd21c (cascoded Mf sink, thick-oxide VGF pull-down; schematic of
+the CSA core, because each term names its devices). Figures are ENC in
+electrons rms.
 
 .. list-table::
    :header-rows: 1
@@ -38,49 +39,49 @@ devices). Figures are ENC in electrons rms.
      - slow_cold
      - fast_hot
    * - input device, channel
-     - 153.5
-     - 129.4
-     - 172.2
+     - 152.0
+     - 129.5
+     - 167.1
    * - input device, gate current
-     - 60.3
+     - 61.2
      - 37.8
-     - 43.4
+     - 42.3
    * - fold sink
-     - 40.1
+     - 39.7
      - 28.2
-     - 51.1
+     - 49.3
    * - cascodes and booster
-     - 39.8
-     - 28.8
-     - 56.9
+     - 39.4
+     - 28.9
+     - 54.9
    * - PMOS load
      - 11.0
      - 8.0
-     - 15.3
+     - 14.6
    * - Mf
-     - 169.5
-     - 167.1
-     - 149.1
+     - 158.3
+     - 163.6
+     - 117.9
    * - Mf replica and sink
-     - 13.3
-     - 15.3
-     - 7.4
-   * - sink gate line SG
-     - 26.8
-     - 11.7
-     - 40.5
-   * - load gate line PB
-     - 25.4
-     - 17.8
-     - 38.6
-   * - cascode gate line CP
-     - 8.7
      - 9.3
-     - 4.7
+     - 11.2
+     - 3.2
+   * - sink gate line SG
+     - 27.0
+     - 11.8
+     - 41.3
+   * - load gate line PB
+     - 26.1
+     - 18.0
+     - 39.6
+   * - cascode gate line CP
+     - 7.6
+     - 8.8
+     - 4.5
    * - Mf well line NW
-     - 3.9
-     - 4.8
-     - 4.7
+     - -7.3
+     - -3.0
+     - -8.1
    * - reset switch and clamp
      - 0.0
      - 0.0
@@ -88,50 +89,62 @@ devices). Figures are ENC in electrons rms.
    * - reset-time switches
      - 0.0
      - 0.0
-     - 2.3
+     - 0.0
    * - other core gate currents
-     - 3.9
+     - 3.8
      - 2.1
-     - 3.3
+     - -2.3
    * - bias block
-     - 12.7
-     - 9.3
-     - 15.3
+     - 13.0
+     - 9.7
+     - 15.1
    * - injection cell
      - 11.4
      - 35.3
-     - 6.2
+     - 6.0
    * - shaper and PDH
-     - 57.9
-     - 57.2
-     - 61.5
+     - 57.4
+     - 57.0
+     - 60.1
    * - leakage shot (1 nA)
-     - 73.2
-     - 79.2
-     - 64.8
+     - 74.2
+     - 80.0
+     - 67.0
    * - circuit, sum of the terms
-     - 254.0
-     - 230.6
-     - 259.5
+     - 245.6
+     - 227.9
+     - 237.9
    * - circuit, design run
-     - 251.1
-     - 228.8
-     - 273.7
+     - 242.5
+     - 226.1
+     - 254.7
    * - circuit, not attributed
-     - -38.2
-     - -28.9
-     - 87.0
+     - -38.5
+     - -28.0
+     - 90.8
    * - enc_e, design run
-     - 261.6
-     - 242.1
-     - 281.3
+     - 253.7
+     - 239.8
+     - 263.3
 
 The input device and Mf are the two large terms at every corner. Mf sits
-above the 120 e that the plan gives it, because the replica holds its
-reverse current at 0.5 nA and its channel then carries the 1 nA leakage
-plus twice that current. The bias lines SG and PB stay near 40 e at
-fast_hot, below the 60 e given to all bias lines, and the shaper and PDH
-take 58 to 62 e.
+above the 130 e that the plan aims at, because the kit's PMOS model gives
+its channel about twice 2q(I_F + I_R) (section 3.1). The bias lines SG and
+PB stay near 40 e at fast_hot, and the shaper and PDH take 57 to 60 e. The
+front end has no pole-zero cancellation in this release, so the budget has
+no Mz or Rs term (the cancelled front end is recorded in the Popsca design
+failures, section 2).
+
+The stretch row (180 e at tt) is missed at 253.7 e. The floors alone, from
+the rows above and section 3, are the input device's flicker and channel
+noise at this current (about 150 e), Mf at I_R near zero (about 100 e on
+the kit's model), the leakage shot (74 e) and the gate current (61 e),
+which add to about 205 e before any bias line or later stage. Three
+attempts were made: a lower replica current (226 e at 2.3 nA, section 3.2),
+a sweep of the input device's width and length at the same power (Popsca
+design failures, section 1, item 15), and the cancelled front end with its
+twenty Mz copies, which read 278 e at tt. The reachable total on this
+topology is therefore near 200 e, above the stretch row.
 
 3 Feedback element
 ------------------
