@@ -233,8 +233,9 @@ table of the README, on the extracted CSA core unless marked schematic.
        85 C with 1 nA of leakage. The attempts are in section 6.
      - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
        fast_hot); enc at every corner
-     - pending; 19.8 MOhm at fast_hot, Mf term 149 e (schematic budget);
-       best attempt 38.2 MOhm
+     - out of reach and pending; 28.4 MOhm at fast_hot with the cascoded
+       sink, Mf term 118 e (schematic budget); analysis and attempts in
+       the failure log, section 8
    * - D7
      - Start-up did not settle at slow_cold and fast_hot.
      - serious
@@ -301,7 +302,9 @@ stages of the plan.
        bench.
      - supply_rejection, own rows psr_vdd and psr_dvdd (at most 0.5 LSB);
        AVDD_IN in fC per mV in the datasheet
-     - @E1@
+     - met; psr_vdd 0.12 to 0.19 LSB, psr_dvdd at most 0.004 LSB, AVDD_IN
+       5.46 to 5.47 fC/mV (signoff sim runs of commit 4f40b04, extracted
+       core)
    * - E2
      - No pole-zero cancellation: SHO undershoots 29 % at 3 us after 4
        fC, so a hit at the re-arm time reads about 30 LSB low.
@@ -311,7 +314,8 @@ stages of the plan.
        holder.
      - rearm, own rows rearm_error and rearm_ghost, also under mismatch;
        frontend_linearity and settle
-     - @E2@
+     - pending: rearm_error 44.6 to 50.7 LSB; the cancelled front end met
+       it at tt but missed other rows (failure log, section 9)
    * - E3
      - A 1 to 3 pC hit holds SHO above VTHR for about 6 us and its tail
        is converted again.
@@ -328,7 +332,8 @@ stages of the plan.
        rf_hot recorded out of reach with its analysis and three attempts.
      - csa_loop prints Rf, I_R, I_Mf and the replica current; mf_noise
        bench
-     - @E4@
+     - met for the sink: replica at 16.7, 16.3 and 17.5 nA against 16 nA;
+       rf_hot out of reach at 28.4 MOhm
    * - E5
      - Trim, search and controller state are single flops, so one upset
        moves the gain by up to 24 %.
@@ -365,7 +370,8 @@ stages of the plan.
      - The project's runner reaches each image through a lowercase link
        in the run folder.
      - cosim_path bench, own row cosim_capital_path; tests of the link
-     - @E9@
+     - met; code 98 against 98 from a folder with capitals, where the
+       runner before the fix could not open the image
    * - E10
      - The controller's routed power with every flop clocked brings the
        channel near 1.3 mW.
@@ -378,7 +384,8 @@ stages of the plan.
 ------------------------------
 
 The plan changed by those findings was read again. The findings are listed
-in the following table.
+in the following table. F1 to F3 wait for the cancelled front end, and F4
+belongs to a later stage.
 
 .. list-table::
    :header-rows: 1
@@ -396,21 +403,23 @@ in the following table.
      - fatal
      - A slow baseline holder returns SHO's DC to VBL.
      - idle, trigger_noise and settle at every corner
-     - @F1@
+     - open: the front end of this release has no cancellation and so no
+       holder (failure log, section 9)
    * - F2
      - An inverting second stage after the cancelled first stage turns
        the pulse negative.
      - fatal
      - Stage 2 is a passive RC into a non-inverting OTA.
      - peaking and frontend_linearity at every corner
-     - @F2@
+     - open, with F1
    * - F3
      - An offset between SUM1 and IN spoils the cancellation by 3.4 % for
        each mV while VGF follows OUT.
      - serious
      - VGF filtered so that k is near zero in the shaper's band.
      - rearm prints delta and k
-     - @F3@
+     - open: k is 0.37 to 0.39 with the gate coupling; the cancelled
+       first cut gave k of 0.066 and SUM1 0.62 mV from IN at tt
    * - F4
      - After an overload the released PDH holds the tail, and a rule
        waiting for COMP low never re-arms.
@@ -425,7 +434,9 @@ in the following table.
      - Budget rows by source; the reachable total stated against the
        stretch row.
      - enc; make noise-budget
-     - @F5@
+     - met for the present circuit (noise budget, section 2, with the
+       stretch row's analysis); the Mz and Rs rows wait for the
+       cancellation
 
 5 Findings on the modes
 -----------------------
@@ -452,7 +463,8 @@ findings are listed in the following table.
        low for 20 cycles, and the channel re-arms 30 cycles later.
      - controller testbench cases; rearm at 2, 3 and 4 fC alone and 8
        then 4 fC
-     - @G1@
+     - met in the controller (testbench cases, logic bench); rearm_ghost
+       met at every corner, rearm_error pending with E2
    * - G2
      - Halving Rs for 250 ns steps SHO's baseline, and a search after the
        change trims on the shifted baseline.
