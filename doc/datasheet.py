@@ -244,14 +244,18 @@ def write_readme(path, run, spec_rows, own_rows, pending):
 
 
 # ---------------------------------------------------------------- figure tables
-def corner_table(run, entries, corners=CORNERS, first="figure"):
-    """entries: (label, bench, figure, view); one column for each corner."""
+def corner_lines(run, entries, corners=CORNERS):
+    """entries: (label, bench, figure, view); one cell for each corner."""
     lines = []
     for label, bench, name, view in entries:
         ran = run.points(bench)
         cells = [number(run.figure(bench, name, corner)) if corner in ran else "" for corner in corners]
         lines.append([label, *cells, view])
-    return table([first, *corners, "view"], lines)
+    return lines
+
+
+def corner_table(run, entries, corners=CORNERS, first="figure"):
+    return table([first, *corners, "view"], corner_lines(run, entries, corners))
 
 
 DESIGN = [
@@ -346,10 +350,7 @@ def avdd_in_noise_uv(enc_e, fc_per_mv):
 
 
 def supply_table(run):
-    lines = []
-    for label, bench, name, view in SUPPLY:
-        ran = run.points(bench)
-        lines.append([label, *(number(run.figure(bench, name, c)) if c in ran else "" for c in CORNERS), view])
+    lines = corner_lines(run, SUPPLY)
     ran = set(run.points("supply_rejection")) & set(run.points("enc"))
     cells = [number(avdd_in_noise_uv(run.figure("enc", "enc_e", corner),
                                      run.figure("supply_rejection", "avdd_in_fc_per_mv", corner)))
