@@ -19,9 +19,9 @@ XMPK   IB_CMP IREF VDD VDD sg13_lv_pmos w=20u  l=10u ng=1 as=6.8p  ad=6.8p  ps=4
 XMPI   IB_INJ IREF VDD VDD sg13_lv_pmos w=20u  l=10u ng=1 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 
 * ---------------------------------------------------------------- Mf sink reference
-* 0.25 uA, one fortieth of the reference by W/L. W 4 um keeps the
-* narrow-width shift of Vth to about +6 % at every corner.
-XMPM   IB_MF IREF VDD VDD  sg13_lv_pmos w=4u   l=40u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* 0.375 uA, 3/80 of the reference by W/L. W 6 um keeps the narrow-width
+* shift of Vth to a few percent at every corner.
+XMPM   IB_MF IREF VDD VDD  sg13_lv_pmos w=6u   l=40u ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
 * ---------------------------------------------------------------- wire loads
 cw_iref IREF VSS 30f

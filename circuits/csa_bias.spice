@@ -63,8 +63,9 @@ XCPB   PB   VDD  cap_cmim w=36u l=36u
 XMPBB  PBD  RSTB PB   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- Mf sink
-* 0.25 uA into sixteen stacked units, one stacked unit out: 16 nA for the
-* replica. The upper devices are cascodes, so the lower ones see the same
+* 0.375 uA into sixteen stacked units, one stacked unit out: 24 nA for the
+* replica, the current at which a 4 fC tail is gone within the 20 us settle
+* wait. The upper devices are cascodes, so the lower ones see the same
 * drain voltage on both sides whatever VGF does. This matters at fast_hot,
 * where the diode sits below 4 Ut and a lone output unit read 53 % high.
 XMMD1  MFG  MFG  VSS  VSS  sg13_lv_nmos w=2u   l=10u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u

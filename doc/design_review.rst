@@ -233,8 +233,8 @@ table of the README, on the extracted CSA core unless marked schematic.
        85 C with 1 nA of leakage. The attempts are in section 6.
      - csa_loop at every corner, own row rf_hot (at least 40 MOhm at
        fast_hot); enc at every corner
-     - out of reach and pending; 28.4 MOhm at fast_hot with the cascoded
-       sink, Mf term 118 e (schematic budget); analysis and attempts in
+     - out of reach and pending; 23.6 MOhm at fast_hot with the cascoded
+       sink, Mf term 118 e (schematic budget at 16 nA); analysis and attempts in
        the failure log, section 8
    * - D7
      - Start-up did not settle at slow_cold and fast_hot.
@@ -332,8 +332,8 @@ stages of the plan.
        rf_hot recorded out of reach with its analysis and three attempts.
      - csa_loop prints Rf, I_R, I_Mf and the replica current; mf_noise
        bench
-     - met for the sink: replica at 16.7, 16.3 and 17.5 nA against 16 nA;
-       rf_hot out of reach at 28.4 MOhm
+     - met for the sink: replica at 24.4, 23.8 and 25.2 nA against 24 nA;
+       rf_hot out of reach at 23.6 MOhm
    * - E5
      - Trim, search and controller state are single flops, so one upset
        moves the gain by up to 24 %.

@@ -167,6 +167,13 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     and fl_fast_hot), against 0.25, 0.74 and 0.64 before, because the 0.8 pF
     gate coupling was sized against the old currents. Start-up took 37.9,
     39.4 and 35.7 us (startup bench, runs startup_CORNER).
+24. **Settle row lost with the sink held to 16 nA.** Once the replica
+    carried its design current, I_R fell from about 0.7 to 0.52 nA at tt,
+    and a 4 fC step recovered more slowly: settle read 0.38, 0.17 and
+    0.28 LSB at tt, slow_cold and fast_hot against 0.25 (CI run of commit
+    12f462d, extracted core). The sink's design current is now 24 nA,
+    which gives 0.094, 0.030 and 0.095 LSB (signoff sim runs s24_settle,
+    extracted core).
 
 2 Shaper and injection
 ----------------------

@@ -388,3 +388,13 @@ and fast_hot against the row's 7 us, before the +10 % of the wcs capacitor
 corner on Cf. At 16 nA it stays near 5 us, and the settle wait of five
 decay constants near 26 us. Going from 16 nA to 2.3 nA saves 24 e at tt,
 less than the input device's flicker term alone.
+
+The CI run of commit 12f462d then read the settle row at 0.38, 0.17 and
+0.28 LSB at tt, slow_cold and fast_hot against 0.25, because with the gate
+coupling a 4 fC step recovers at a rate set by I_R, and the sink of the
+first cut, 19 to 34 nA, had kept it at 0.11 LSB or less. The sink was
+raised to 24 nA (XMPM 6u/40u). signoff sim runs of the design then gave
+a sink of 24.4, 23.8 and 25.2 nA, tau_f of 1.67, 1.47 and 2.28 us, settle
+0.094, 0.030 and 0.095 LSB and an ENC of 260.2, 247.6 and 271.7 e at tt,
+slow_cold and fast_hot (extracted core). The budget of section 2 was taken
+at 16 nA.
