@@ -2,11 +2,12 @@
 
 Popsca is a self-calibrating charge readout channel for a particle-detector chip in space, built in IHP SG13G2 with sg13_lv MOS at 1.2 V. A charge-sensitive amplifier (CSA), a CR-RC shaper with 500 ns peaking, a peak detect-and-hold (PDH) and a trimmed Wilkinson ramp converter turn a silicon-detector pulse of up to 8 fC into an 8-bit code. A SystemVerilog controller sequences each conversion. The channel is specified for 1.08 to 1.32 V and -40 to 85 C, with an equivalent noise charge under 300 electrons.
 
-Every analog block is transistors on the kit. The CSA core (amplifier, Mf, Cf, Ctest and the reset switch) is drawn by a klayout.db script from the kit's PCells, passes DRC and LVS, and every bench simulates its extracted netlist (capacitance only). The controller runs in ngspice through d_cosim with Icarus. A real-number SystemVerilog model of the channel, with parameters from block runs at each corner, runs with the same controller RTL for the calibration, linearity and logic benches.
+Every analog block is transistors on the kit. The CSA core (amplifier, Mf, Cf, Ctest and the reset switch) is drawn by a klayout.db script from the kit's PCells, passes DRC and LVS, and every bench simulates its extracted netlist (capacitance only). The other cells (CSA bias, bias, inject, shaper, PDH, ramp and comparator) are not drawn yet and are simulated as schematics with estimated wire loads. The channel has three supplies: AVDD_IN for the CSA, whose loop holds IN at AVDD_IN less the input device's Vsg, VDD for the other analog blocks, and DVDD for the controller and its kit buffers. The controller runs in ngspice through d_cosim with Icarus. A real-number SystemVerilog model of the channel, with parameters from block runs at each corner, runs with the same controller RTL for the calibration, linearity and logic benches.
 
 ## 1 Block diagram
 
 ```
+ AVDD_IN            VDD                                                    DVDD
  detector        csa             shaper              pdh          comparator
  3p+2p, 1nA  IN ─[>─Cf,Mf,rst]─OUT─[buf─CR-RC]─SHO─[peak/hold]─PDO─(+)      ┐
      TP ─Ctest─┘    ▲                                        ramp ─(−)─┴─COMP─► controller
