@@ -314,7 +314,7 @@ stages of the plan.
        holder.
      - rearm, own rows rearm_error and rearm_ghost, also under mismatch;
        frontend_linearity and settle
-     - pending: rearm_error 44.6 to 50.7 LSB; the cancelled front end met
+     - pending: rearm_error 41.1 to 41.7 LSB; the cancelled front end met
        it at tt but missed other rows (failure log, section 9)
    * - E3
      - A 1 to 3 pC hit holds SHO above VTHR for about 6 us and its tail
