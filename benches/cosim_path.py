@@ -33,8 +33,7 @@ def main():
         ngspice.prepare(run_folder, header, handle.read())
 
     with open(os.path.join(copy, "tb", "cosim_smoke.sp")) as handle:
-        title, _, body = handle.read().partition("\n")
-    deck = ngspice.expand(title + "\n.include header.spice\n.include cells.spice\n" + body, copy)
+        deck = ngspice.command_deck(handle.read(), copy)
     if "CoSim/Popsca/build/rtl/popsca_ctrl.vvp" not in deck:
         sys.exit("cosim_path: the expanded deck does not name the copied image")
 

@@ -109,8 +109,7 @@ def channel_deck(trim, charge_fc):
                               count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{CHANNEL_DECK} has no '.param {key}' line")
-    title, _, body = text.partition("\n")
-    return ngspice.expand(title + "\n.include header.spice\n.include cells.spice\n" + body, ROOT)
+    return ngspice.command_deck(text, ROOT)
 
 
 def channel_figures(found, name, trim):

@@ -12,6 +12,9 @@
 .param dvddin = 0
 .param dvdd = 0
 .param dvddd = 0
+.param tend = 26u
+.csparam tstep = {tstep}
+.csparam tend = {tend}
 vddin   vddin   0       pwl(0 {vdd} {tstep} {vdd} {tstep + 1n} {vdd - dvddin})
 vdd     vdd     0       pwl(0 {vdd} {tstep} {vdd} {tstep + 1n} {vdd - dvdd})
 vddd    vddd    0       pwl(0 {vdd} {tstep} {vdd} {tstep + 1n} {vdd - dvddd})
@@ -41,8 +44,6 @@ isig  0   in  pwl(0 0 1u 0 1.002u 2u 1.004u 0)
 save v(sho) v(pdo)
 option method=trap
 let lsb = 2.2m
-let tstep = 6u
-let tend = 26u
 
 * ---------------------------------------------------------------- one step a run
 * Run 0 has no step and is the reference. Every run starts from a reset
@@ -62,7 +63,7 @@ foreach supply 0 1 2 3
     alterparam dvddin = 1m
   end
   reset
-  tran 2n 26u
+  tran 2n $&tend
   linearize v(sho) v(pdo)
   if $supply = 0
     set reference = $curplot

@@ -116,7 +116,8 @@ XCGC   FB   VGF  cap_cmim w=23u l=23u
 
 * ---------------------------------------------------------------- VGF pull-down
 * About 150 nA from IB while RST is high. VGF rides up with VDD on XCVGF,
-* and the 16 nA sink alone took 40 us to bring it down after power-up.
+* and the replica's sink alone is too weak to bring it down soon after
+* power-up.
 * VGF ends the reset some 80 mV low, and the replica lifts it back within a
 * few us of the release.
 * Thick oxide, because the thin-oxide switch passed 4.5 nA into the

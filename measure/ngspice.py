@@ -37,6 +37,13 @@ def prepare(folder, header, netlist_text):
         handle.write("\n".join(init) + "\n")
 
 
+def command_deck(text, root):
+    """A deck of the project for a command bench's run folder: the folder's
+    header and cells included after the title line, and $ROOT inlined."""
+    title, _, body = text.partition("\n")
+    return expand(title + "\n.include header.spice\n.include cells.spice\n" + body, root)
+
+
 def link_images(deck_text, folder):
     """deck_text with each d_cosim image reached through a link in folder.
 

@@ -57,3 +57,16 @@ def test_deck_without_cosimulation_is_unchanged(tmp_path):
     text = "* title\nr1 a 0 1k\n.end\n"
     assert ngspice.link_images(text, str(tmp_path)) == text
     assert os.listdir(tmp_path) == []
+
+
+# ---------------------------------------------------------------- command decks
+def test_command_deck_includes_the_run_files_after_the_title(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "cell.spice").write_text(".subckt cell a\n.ends cell")
+    text = "deck title\n.include $ROOT/circuits/cell.spice\nr1 a 0 $ROOT\n.end\n"
+    deck = ngspice.command_deck(text, str(tmp_path))
+    lines = deck.splitlines()
+    assert lines[:3] == ["deck title", ".include header.spice", ".include cells.spice"]
+    assert ".subckt cell a" in lines
+    assert f"r1 a 0 {tmp_path}" in lines
+    assert "$ROOT" not in deck
