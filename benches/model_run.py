@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------
 """Command bench of the channel model.
 
-Usage: python3 benches/model_run.py model|trim|ends|logic
+Usage: python3 benches/model_run.py model|seeds|trim|ends|logic
 
 Every mode simulates the blocks of its corner and sample
 (benches/model_blocks.sp) and writes the model's parameters. Then:
   model  calibrates the model, converts 4 fC after calibration and at trim
          16, and sweeps the charge from 0.5 to 7.5 fC for the INL;
+  seeds  calibrates the model once for each of CAL_SEEDS noise seeds, and
+         gives the worst error of the calibrated code and the count beyond
+         3 %;
   trim   calibrates the model, converts 4 fC on the transistors at the trim
          it chose, and compares the two codes;
   ends   converts 0.5 fC and 7.5 fC at trim 16 on the model and on the
@@ -32,6 +35,7 @@ from measure.enc import DataError, read_noise  # noqa: E402
 MODEL_SOURCES = ("rtl/popsca_ctrl.sv", "model/popsca_model.sv", "model/popsca_model_tb.sv")
 LOGIC_SOURCES = ("rtl/popsca_ctrl.sv", "model/popsca_model.sv", "model/popsca_logic_tb.sv")
 CHANNEL_DECK = "benches/channel_mid_trim.sp"
+CAL_SEEDS = 200
 
 
 class BenchError(RuntimeError):
@@ -146,6 +150,16 @@ def mode_model(folder):
         print(f"{key} = {found[key]:g}")
 
 
+def mode_seeds(folder):
+    block_parameters(folder)
+    found = run_model(folder, ["+mode=seeds", f"+seeds={CAL_SEEDS}"])
+    if found["cal_seeds"] != CAL_SEEDS:
+        raise BenchError(f"the seed sweep ran {found['cal_seeds']:g} seeds, not {CAL_SEEDS}")
+    for key in ("cal_seeds", "cal_error_worst_pct", "cal_beyond_count", "cal_worst_seed",
+                "cal_trim_least", "cal_trim_most"):
+        print(f"{key} = {found[key]:g}")
+
+
 def mode_trim(folder):
     block_parameters(folder)
     found = run_model(folder, ["+mode=calibrate"])
@@ -190,7 +204,7 @@ def mode_logic(folder):
     print(f"checks = {found['checks']:g}")
 
 
-MODES = {"model": mode_model, "trim": mode_trim, "ends": mode_ends, "logic": mode_logic}
+MODES = {"model": mode_model, "seeds": mode_seeds, "trim": mode_trim, "ends": mode_ends, "logic": mode_logic}
 
 
 def main():

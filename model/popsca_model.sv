@@ -45,7 +45,7 @@ module popsca_model (
     real shaper_tau_ns, tauf_us, tpeak_ns;
     real trigger_mv, trigger_delay_ns;
     real inject_fc, noise_mv, enc_e;
-    real shape_peak;
+    real shape_peak, pulse_life;
 
     // ------------------------------------------------------------------------
     // Parameter file
@@ -93,6 +93,8 @@ module popsca_model (
         $fclose(handle);
         if (loaded != 5 * CHARGES + CODES + LEVELS + CODES * LEVELS + 11)
             $fatal(1, "popsca_model: %0d values in %s", loaded, path);
+        pulse_life = 15.0 * tauf_us * 1.0e3 + 5.0 * shaper_tau_ns;
+        set_shape();
         shape_peak = 0.0;
         for (real age = 0.0; age < 6.0 * shaper_tau_ns; age += STEP)
             if (crrc(age) > shape_peak) shape_peak = crrc(age);
@@ -105,15 +107,20 @@ module popsca_model (
     // ------------------------------------------------------------------------
     // CR-RC response with time constant tau to a CSA step that decays with
     // tau_f, for a unit step at age 0
-    function automatic real crrc(input real age);
-        real a, b, first, second;
-        if (age <= 0.0) return 0.0;
+    real a, b, first, second;
+
+    task set_shape();
         a = 1.0 / (tauf_us * 1.0e3);
         b = 1.0 / shaper_tau_ns;
         first  = -a / ((b - a) * (b - a));
         second = -b / (a - b);
-        return (first * $exp(-a * age) - first * $exp(-b * age)
-                + second * age * $exp(-b * age)) / shaper_tau_ns;
+    endtask
+
+    function real crrc(input real age);
+        real shaped;
+        if (age <= 0.0) return 0.0;
+        shaped = $exp(-b * age);
+        return (first * $exp(-a * age) - first * shaped + second * age * shaped) / shaper_tau_ns;
     endfunction
 
     // piecewise-linear curves of nine points, held flat beyond their ends
@@ -121,7 +128,7 @@ module popsca_model (
     localparam int HOLD_CURVE = 1;     // hold error (mV) against SHO peak (mV)
     localparam int COMP_CURVE = 2;     // comparator delay (ns) against level (V)
 
-    function automatic real point_x(input int curve, input int k);
+    function real point_x(input int curve, input int k);
         case (curve)
             SHO_CURVE:  return charge_fc[k];
             HOLD_CURVE: return sho_mv[k];
@@ -129,7 +136,7 @@ module popsca_model (
         endcase
     endfunction
 
-    function automatic real point_y(input int curve, input int k);
+    function real point_y(input int curve, input int k);
         case (curve)
             SHO_CURVE:  return sho_mv[k];
             HOLD_CURVE: return hold_error_mv[k];
@@ -137,7 +144,7 @@ module popsca_model (
         endcase
     endfunction
 
-    function automatic real lookup(input int curve, input real x);
+    function real lookup(input int curve, input real x);
         real x0, x1;
         if (x <= point_x(curve, 0)) return point_y(curve, 0);
         for (int k = 1; k < CHARGES; k++) begin
@@ -151,7 +158,7 @@ module popsca_model (
 
     // SHO peak in volts for a charge in fC; the curve runs through zero and is
     // taken as odd for the negative charge of the plate's return
-    function automatic real peak_volts(input real charge);
+    function real peak_volts(input real charge);
         real size, volts;
         size = (charge < 0.0) ? -charge : charge;
         if (size <= charge_fc[0])
@@ -166,7 +173,7 @@ module popsca_model (
 
     // time from RAMP_RUN to COMP falling for a held level, or -1 when the
     // ramp of this code never reaches it
-    function automatic real conversion_ns(input int code, input real level);
+    function real conversion_ns(input int code, input real level);
         real earlier, later;
         real delay;
         delay = lookup(COMP_CURVE, level);
@@ -188,34 +195,36 @@ module popsca_model (
     // ------------------------------------------------------------------------
     // Charges
     // ------------------------------------------------------------------------
+    // The live charges are packed at the front of the list, so that a step
+    // visits only those. With the list full a new charge replaces the oldest.
     real  pulse_time      [PULSES];
     real  pulse_amplitude [PULSES];
-    bit   pulse_live      [PULSES];
-    int   next_pulse = 0;
+    int   live = 0;
     event wake;
 
-    function automatic bit shaping();
-        for (int k = 0; k < PULSES; k++)
-            if (pulse_live[k]) return 1'b1;
-        return 1'b0;
-    endfunction
-
-    task automatic add_pulse(input real charge, input real delay);
-        pulse_time[next_pulse]      = $realtime + delay;
-        pulse_amplitude[next_pulse] = peak_volts(charge) / shape_peak;
-        pulse_live[next_pulse]      = 1'b1;
-        next_pulse = (next_pulse + 1) % PULSES;
+    task add_pulse(input real charge, input real delay);
+        int slot;
+        slot = live;
+        if (live == PULSES) begin
+            slot = 0;
+            for (int k = 1; k < PULSES; k++)
+                if (pulse_time[k] < pulse_time[slot]) slot = k;
+        end else begin
+            live++;
+        end
+        pulse_time[slot]      = $realtime + delay;
+        pulse_amplitude[slot] = peak_volts(charge) / shape_peak;
         -> wake;
     endtask
 
     // detector charge in fC, arriving now; the CSA collects nothing in reset
-    task automatic particle(input real charge);
+    task particle(input real charge);
         if (!csa_rst) add_pulse(charge, 0.0);
     endtask
 
     // every earlier charge forgotten, as later a long wait
-    task automatic quiet();
-        for (int k = 0; k < PULSES; k++) pulse_live[k] = 1'b0;
+    task quiet();
+        live = 0;
     endtask
 
     // The plate takes the test charge only while its reset is open, and gives
@@ -248,7 +257,7 @@ module popsca_model (
         if ($value$plusargs("noise=%d", setting)) noise_on   = (setting != 0);
     end
 
-    function automatic real gaussian();
+    function real gaussian();
         real first, second;
         first  = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
         second = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
@@ -261,21 +270,27 @@ module popsca_model (
     real sho = 0.0;
     real pdo = 0.0;
 
-    task automatic update_sho();
-        real age, limit;
-        limit = 15.0 * tauf_us * 1.0e3 + 5.0 * shaper_tau_ns;
+    task update_sho();
+        real age;
+        int  k;
         sho = sho_base_v;
-        for (int k = 0; k < PULSES; k++)
-            if (pulse_live[k]) begin
-                age = $realtime - pulse_time[k];
-                if (age > limit) pulse_live[k] = 1'b0;
-                else sho += pulse_amplitude[k] * crrc(age);
+        k = 0;
+        while (k < live) begin
+            age = $realtime - pulse_time[k];
+            if (age > pulse_life) begin
+                live--;
+                pulse_time[k]      = pulse_time[live];
+                pulse_amplitude[k] = pulse_amplitude[live];
+            end else begin
+                sho += pulse_amplitude[k] * crrc(age);
+                k++;
             end
+        end
     endtask
 
     // PDO is tied to SHO through the reset switch, tracks its peak once
     // released, and keeps it while held
-    task automatic update_pdo();
+    task update_pdo();
         if (pdh_rst)        pdo = sho + pdo_base_v - sho_base_v;
         else if (!pdh_hold) pdo = (sho + pdo_base_v - sho_base_v > pdo)
                                   ? sho + pdo_base_v - sho_base_v : pdo;
@@ -310,7 +325,7 @@ module popsca_model (
         if (event_count == number && ramp_run) comp = 1'b0;
     endtask
 
-    task automatic compare();
+    task compare();
         real level;
         bit  above;
         if (ramp_run) return;
@@ -354,7 +369,7 @@ module popsca_model (
     initial begin
         wait (shape_peak > 0.0);
         forever begin
-            if (!shaping()) @(wake);
+            if (live == 0) @(wake);
             #(STEP);
             update_sho();
             update_pdo();

@@ -8,6 +8,8 @@
 // +mode=calibrate  CAL_EN high, noise on, prints the trim it chose
 // +mode=model      calibration, the mean 4 fC code after it and at trim 16,
 //                  then the INL sweep at the calibrated trim with noise off
+// +mode=seeds      calibration and the mean 4 fC code after it, repeated for
+//                  noise seeds 1 to +seeds
 module popsca_model_tb;
 
     // ------------------------------------------------------------------------
@@ -87,13 +89,64 @@ module popsca_model_tb;
     end
 
     task automatic calibrate(output int chosen);
+        trials = 0;
         restart(1'b1, 5'd16);
         wait (cal_busy);
         wait (!cal_busy);
         chosen = trim;
+    endtask
+
+    task automatic report_calibration();
         $display("cal_trim = %0d", trim);
         $display("cal_pinned = %0d", cal_pinned);
         $display("cal_trials = %0d", trials);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Calibration over noise seeds
+    // ------------------------------------------------------------------------
+    // One calibration in a few dozen misses by a trim step or two, so the
+    // error of the calibrated trim is taken over many noise seeds, each a
+    // whole start-up with the mean of 16 conversions after it.
+    localparam real CAL_LIMIT = 3.0;
+
+    task automatic calibrate_seeds();
+        int  seeds, chosen, beyond, worst_seed, least, most;
+        int  chosen_count [32];
+        real mean, error, worst;
+        if (!$value$plusargs("seeds=%d", seeds) || seeds < 1) $fatal(1, "no +seeds");
+        foreach (chosen_count[k]) chosen_count[k] = 0;
+        beyond = 0;
+        worst = -1.0;
+        worst_seed = 0;
+        for (int seed = 1; seed <= seeds; seed++) begin
+            channel.noise_seed = seed;
+            calibrate(chosen);
+            repeat (100) @(posedge clk);
+            mean_code(4.0, mean);
+            error = error_pct(mean);
+            $display("seed %0d: trim %0d, code %0.4f, error %0.4f %%", seed, chosen, mean, error);
+            chosen_count[chosen]++;
+            if (error > CAL_LIMIT) beyond++;
+            if (error > worst) begin
+                worst = error;
+                worst_seed = seed;
+            end
+        end
+        least = 31;
+        most = 0;
+        for (int k = 0; k < 32; k++)
+            if (chosen_count[k] > 0) begin
+                $display("trim %0d chosen for %0d seeds", k, chosen_count[k]);
+                if (k < least) least = k;
+                if (k > most) most = k;
+            end
+        $display("cal_seeds = %0d", seeds);
+        $display("cal_trim_least = %0d", least);
+        $display("cal_trim_most = %0d", most);
+        $display("cal_error_worst_pct = %0.4f", worst);
+        $display("cal_worst_seed = %0d", worst_seed);
+        $display("cal_beyond_count = %0d", beyond);
     endtask
 
     // ------------------------------------------------------------------------
@@ -175,9 +228,11 @@ module popsca_model_tb;
 
         end else if (mode == "calibrate") begin
             calibrate(chosen);
+            report_calibration();
 
         end else if (mode == "model") begin
             calibrate(chosen);
+            report_calibration();
             repeat (100) @(posedge clk);
             mean_code(4.0, mean);
             $display("code_cal = %0.4f", mean);
@@ -193,6 +248,9 @@ module popsca_model_tb;
             restart(1'b0, 5'(chosen));
             #(FIRST - RELEASE);
             sweep_inl();
+
+        end else if (mode == "seeds") begin
+            calibrate_seeds();
 
         end else $fatal(1, "unknown +mode=%s", mode);
 

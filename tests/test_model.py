@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -30,7 +31,7 @@ def expected_code(charge, code):
     return math.floor((held - VSTART) / slope(code) * 100) + 2
 
 
-def linear_params(path, gain=GAIN, inject=4.0):
+def linear_params(path, gain=GAIN, inject=4.0, noise_mv=0.0):
     charge = np.linspace(0.5, 7.5, 9)
     levels = characterise.RAMP_LEVELS
     table = np.array([[max(level - VSTART, 0.0) / slope(code) * 1e3 for level in levels]
@@ -43,7 +44,7 @@ def linear_params(path, gain=GAIN, inject=4.0):
         "vthr_v": 0.37, "delay_level_v": 0.35 + gain * charge * 1e-3, "delay_ns": np.zeros(9),
         "tpeak_ns": 500.0, "tauf_us": 1.5,
         "shaper_tau_ns": characterise.shaper_tau(500e-9, 1.5e-6) * 1e9,
-        "enc_e": 250.0, "noise_mv": 0.0,
+        "enc_e": 250.0, "noise_mv": noise_mv,
     }
     characterise.write_params(params, path)
 
@@ -99,6 +100,36 @@ def test_a_small_test_charge_pins_the_trim_at_zero(image, tmp_path):
     _, found = run(image, params, "+mode=calibrate")
     assert found["cal_trim"] == 0
     assert found["cal_pinned"] == 1
+
+
+# ---------------------------------------------------------------- calibration over seeds
+SEED_LINE = re.compile(r"^seed (\d+): trim (\d+), code ([\d.]+), error ([\d.]+) %$", re.MULTILINE)
+
+
+def seed_errors(text):
+    return {int(match[0]): float(match[3]) for match in SEED_LINE.findall(text)}
+
+
+@pytest.mark.parametrize("noise_mv", [2.2, 12.0])
+def test_seeds_give_the_worst_error_and_the_count_beyond_3_percent(image, tmp_path, noise_mv):
+    params = tmp_path / "params.txt"
+    linear_params(params, noise_mv=noise_mv)
+    result, found = run(image, params, "+mode=seeds", "+seeds=6")
+    errors = seed_errors(result.stdout)
+    assert sorted(errors) == list(range(1, 7))
+    assert len(set(errors.values())) > 1
+    worst = max(errors, key=errors.get)
+    assert found["cal_error_worst_pct"] == pytest.approx(errors[worst], abs=1e-4)
+    assert found["cal_worst_seed"] == worst
+    assert found["cal_beyond_count"] == sum(error > 3.0 for error in errors.values())
+
+
+def test_seeds_without_a_count_fail(image, tmp_path):
+    params = tmp_path / "params.txt"
+    linear_params(params)
+    result, found = run(image, params, "+mode=seeds")
+    assert "model_done" not in found
+    assert result.returncode != 0 or "no +seeds" in result.stdout + result.stderr
 
 
 # ---------------------------------------------------------------- inputs
