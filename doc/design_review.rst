@@ -605,3 +605,27 @@ current instead, as the architecture plans, but the copy (NW) missed IN by
 8.5 to 22 mV, and Mf's forward current follows that offset exponentially. A
 servo that sets VGF from Mf's own operating point, which the architecture
 names as the other way, was not tried.
+
+7 Findings on the release
+-------------------------
+
+The datasheet and the released controller were read against the benches
+and the netlists. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 14 8
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - H1
+     - A user wiring the pins table (IREF sunk, levels undriven, TRIM_SET
+       live) gets no bias, a high trigger or the wrong trim.
+     - serious
+     - Direction, 1 kOhm drive and sampling edge stated.
+     - datasheet pins table
+     - fixed
