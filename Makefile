@@ -7,7 +7,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/popsca_ctrl.sv rtl/popsca_ctrl_cosim.sv
 
-.PHONY: all rtl layout flow tb pytest signoff test conversion sizing noise-budget crossings enc-sweep datasheet plots clean
+.PHONY: all rtl layout flow tb pytest signoff test conversion sizing noise-budget crossings cal-seeds enc-sweep datasheet plots clean
 
 all: rtl layout
 
@@ -58,6 +58,11 @@ noise-budget:
 # each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) measure/crossings.py --jobs $(JOBS)
+
+# the trim search over noise seeds at the mismatch samples and three crossings,
+# recorded in doc/cal_seeds.rst
+cal-seeds: rtl layout
+	$(PYTHON) measure/cal_seeds.py --jobs $(JOBS)
 
 # ENC against sensor capacitance at tt and fast_hot, recorded in doc/enc_vs_cdet.rst and doc/enc_vs_cdet.png
 enc-sweep: layout

@@ -35,6 +35,7 @@ from measure.ngspice import figures as read_figures  # noqa: E402
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet.rst.in")
 OUTPUT = os.path.join(ROOT, "doc", "datasheet.rst")
 ENC_RECORD = os.path.join(ROOT, "doc", "enc_vs_cdet.rst")
+SEEDS_RECORD = os.path.join(ROOT, "doc", "cal_seeds.rst")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 SAMPLES = 8
 CLOCK_NS = 10.0
@@ -42,6 +43,7 @@ CLOCK_NS = 10.0
 # the view of a row's figure, by bench; the rest are decks on the extracted core
 VIEWS = {
     "model": "model",
+    "cal_seeds": "model",
     "logic": "RTL and model",
     "reset": "RTL",
     "flow": "flow",
@@ -279,10 +281,14 @@ CALIBRATION = [
     ("ramp slope at trim 31, against trim 16 (%)", "model", "ramp_trim31_pct", "extracted"),
     ("mean 4 fC code at trim 16", "model", "code_mid", "model"),
     ("error before trim (%)", "model", "untrimmed_error_pct", "model"),
-    ("trim chosen", "model", "cal_trim", "model"),
-    ("trim pinned at 0 or 31", "model", "cal_pinned", "model"),
-    ("mean 4 fC code after calibration", "model", "code_cal", "model"),
-    ("error after calibration (%)", "model", "cal_error_pct", "model"),
+    ("worst error after calibration over 200 seeds (%)", "cal_seeds", "cal_error_worst_pct", "model"),
+    ("seeds beyond 3 %", "cal_seeds", "cal_beyond_count", "model"),
+    ("least trim chosen over the seeds", "cal_seeds", "cal_trim_least", "model"),
+    ("greatest trim chosen over the seeds", "cal_seeds", "cal_trim_most", "model"),
+    ("trim chosen with seed 1", "model", "cal_trim", "model"),
+    ("trim pinned at 0 or 31, seed 1", "model", "cal_pinned", "model"),
+    ("mean 4 fC code after calibration, seed 1", "model", "code_cal", "model"),
+    ("error after calibration, seed 1 (%)", "model", "cal_error_pct", "model"),
     ("trim chosen in the channel_trim bench", "channel_trim", "cal_trim", "model"),
     ("4 fC code at that trim", "channel_trim", "code", "extracted"),
     ("model's 4 fC code at that trim, noise off", "channel_trim", "model_code", "model"),
@@ -290,8 +296,9 @@ CALIBRATION = [
 ]
 
 MISMATCH = [("test charge (fC)", "inject_fc"), ("mean code at trim 16", "code_mid"),
-            ("error before trim (%)", "untrimmed_error_pct"), ("trim chosen", "cal_trim"),
-            ("mean code after calibration", "code_cal"), ("error after calibration (%)", "cal_error_pct")]
+            ("error before trim (%)", "untrimmed_error_pct"), ("trim chosen, seed 1", "cal_trim"),
+            ("mean code after calibration, seed 1", "code_cal"),
+            ("error after calibration, seed 1 (%)", "cal_error_pct")]
 
 LINEARITY = [
     ("INL, endpoint fit (LSB)", "model", "inl_lsb", "model"),
@@ -421,13 +428,14 @@ def logic_table(run):
     return table(["bench", "figures"], lines)
 
 
-def enc_table():
-    with open(ENC_RECORD) as handle:
+def record_table(path):
+    """The first table of a record written by a make target, and the commit it names."""
+    with open(path) as handle:
         text = handle.read()
     match = re.search(r"^\.\. list-table::\n(?:(?:   .*|)\n)+", text, re.MULTILINE)
-    made = re.search(r"on commit (\w+)( with uncommitted changes)?\.", text)
+    made = re.search(r"on commit\s+(\w+)( with uncommitted changes)?\.", text)
     if not match or not made:
-        raise DatasheetError(f"{ENC_RECORD} has no table or no commit")
+        raise DatasheetError(f"{path} has no table or no commit")
     return match.group(0).rstrip("\n"), made
 
 
@@ -472,10 +480,12 @@ def main():
     own_rows = rows_of(os.path.join(config, "popsca.toml"))
     # the pending list of this checkout, which may be later than the run
     pending = {key for key, _ in pending_rows(ROOT)}
-    enc, made = enc_table()
+    enc, made = record_table(ENC_RECORD)
+    seeds, seeds_made = record_table(SEEDS_RECORD)
     fields = {
         "RUN": args.run,
         "ENC_RUN": f"The sweep ran on commit {made.group(1)}{made.group(2) or ''}.",
+        "SEEDS_RUN": f"The runs were made on commit {seeds_made.group(1)}{seeds_made.group(2) or ''}.",
         "CSA_RUN": csa_sentence(run),
         "LAYOUT_SIZE": layout_size(),
         "TABLE spec": row_table(run, spec_rows, pending),
@@ -484,6 +494,7 @@ def main():
         "TABLE enc": enc,
         "TABLE calibration": corner_table(run, CALIBRATION),
         "TABLE calibration_mismatch": mismatch_table(run),
+        "TABLE calibration_seeds": seeds,
         "TABLE linearity": corner_table(run, LINEARITY),
         "TABLE trigger": trigger_table(run),
         "TABLE power": power_table(run),

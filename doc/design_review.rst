@@ -609,8 +609,9 @@ names as the other way, was not tried.
 7 Findings on the release
 -------------------------
 
-The datasheet and the released controller were read against the benches
-and the netlists. The findings are listed in the following table.
+The datasheet was read against the benches and the netlists, and the
+model's calibration was run over many noise seeds. The findings are listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -629,3 +630,10 @@ and the netlists. The findings are listed in the following table.
      - Direction, 1 kOhm drive and sampling edge stated.
      - datasheet pins table
      - fixed
+   * - H2
+     - Each trial decided on one conversion (1.1 LSB rms against a 1.9 LSB
+       step), so 2 to 3 % of start-ups ended beyond 3 %.
+     - serious
+     - Four conversions a trial, nearest trial kept.
+     - cal_seeds, 200 seeds a corner
+     - met

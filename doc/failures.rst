@@ -417,6 +417,27 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
    0.37 fC), and no VALID came. They now run from 0.5 to 8 fC, and all 18
    runs passed 364 checks; with the planted fault of the trim search 23
    checks failed.
+10. **Calibration a step or two off in 2 to 3 % of start-ups.** Each trial
+    decided its trim bit on one conversion of the test charge, whose code
+    carries a noise draw of about 1.1 LSB rms against a trim step of about
+    1.9 LSB, and the search ended on the last trim read above 128. A draw
+    of two or three codes in one trial moved the result by one or two
+    steps, which the model bench, with one noise seed a corner and sample,
+    did not show. The cal_seeds bench calibrates the model once for each of
+    the noise seeds 1 to 200. On that controller (commit cf2996d) it read a
+    worst error of 4.00 % at tt in `signoff sim`, and the same sweep on the
+    model bench's parameters read 3.91 % at slow_cold and 3.96 % at
+    fast_hot, with 4, 6 and 5 seeds beyond 3 %. At tt seed 108 read 128 at
+    trim 14, whose code without noise is 131, dropped that bit and ended at
+    trim 13 (133). A trial now sums four conversions, so that its mean
+    carries about 0.57 LSB rms, and the search ends on the trial whose sum
+    came nearest 512 rather than on the last trim read above 128. A trial
+    two steps from 128 is then read on the wrong side of it at 6.7 sigma
+    instead of 3.4, and a wrong decision near the end still leaves the
+    nearest trial run among the candidates. On the same parameters the
+    worst error over 200 seeds fell to 1.46, 1.61 and 1.32 %, and over the
+    eight mismatch samples at tt to 1.12 to 2.25 %. The search takes 24
+    conversions instead of 6, 0.68 ms after the first settle wait.
 
 8 Feedback resistance at fast_hot (rf_hot)
 ------------------------------------------

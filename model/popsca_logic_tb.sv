@@ -13,6 +13,7 @@ module popsca_logic_tb;
     localparam int  WATCHDOG = 400;
     localparam int  QUIET    = 20;
     localparam int  REARM    = 30;
+    localparam int  SHOTS    = 4;          // conversions a trial, the RTL default
     localparam int  FIXED_REARM = 50;      // cycles from VALID, the re-arm of a fixed restore
     localparam real SATURATING = 7.5;      // fC, counted at trim 0
 
@@ -124,45 +125,58 @@ module popsca_logic_tb;
     // ------------------------------------------------------------------------
     // Calibration
     // ------------------------------------------------------------------------
-    // Each trial: plate released, INJ after 500 cycles for 10, the bit kept
-    // when the code is above 128, plate returned, 2000 cycles of settle.
+    // Each trial is SHOTS conversions at one trim: plate released, INJ after
+    // 500 cycles for 10, plate returned, 2000 cycles of settle. The bit is
+    // kept when the codes sum above 128 * SHOTS, and the search ends on the
+    // trial whose sum came nearest that, the later one on a tie.
     task automatic calibration(input real charge, output int chosen);
-        int  kept, trial, bit_index, trial_code;
+        int  kept, trial, shot, bit_index, shot_code, sum, error, best, best_error;
         logic [4:0] value;
         channel.inject_fc = charge;
         start(1'b1, 5'd7);
         kept = 0;
+        best = 16;
+        best_error = 1 << 30;
         for (trial = 0; trial < 6; trial++) begin
             bit_index = 4 - trial;
             value = (trial < 5) ? 5'(kept | (1 << bit_index)) : 5'(kept);
-            @(negedge tp_rst);
-            #1;
-            check(trim == value, $sformatf("trial %0d at trim %0d, expected %0d", trial, trim, value));
-            check(!bl_fast, $sformatf("trial %0d: BL_FAST low", trial));
-            @(posedge inj);
-            #1;
-            check(cycles(t_inj_rise, t_tp_fall) == PLATE, "INJ 500 cycles after the plate opens");
-            @(negedge inj);
-            #1;
-            check(cycles(t_inj_fall, t_inj_rise) == INJECT, "INJ high for 10 cycles");
-            @(posedge tp_rst);
-            #1;
-            trial_code = (valid_count > 0 && t_valid > t_inj_rise) ? code : 0;
-            if (charge > 0.0)
-                check(t_valid > t_inj_rise, "the test charge is converted");
-            else
-                check(!(t_valid > t_inj_rise), "no conversion without a test charge");
-            if (trial < 5 && trial_code > 128) kept = kept | (1 << bit_index);
-            if (trial < 5) begin
-                wait_cycles(SETTLE - 2);
-                check(tp_rst && cal_busy, "plate at VCAL through the settle wait");
+            sum = 0;
+            for (shot = 0; shot < SHOTS; shot++) begin
+                @(negedge tp_rst);
+                #1;
+                check(trim == value, $sformatf("trial %0d.%0d at trim %0d, expected %0d", trial, shot, trim, value));
+                check(!bl_fast, $sformatf("trial %0d.%0d: BL_FAST low", trial, shot));
+                @(posedge inj);
+                #1;
+                check(cycles(t_inj_rise, t_tp_fall) == PLATE, "INJ 500 cycles after the plate opens");
+                @(negedge inj);
+                #1;
+                check(cycles(t_inj_fall, t_inj_rise) == INJECT, "INJ high for 10 cycles");
+                @(posedge tp_rst);
+                #1;
+                shot_code = (valid_count > 0 && t_valid > t_inj_rise) ? code : 0;
+                if (charge > 0.0)
+                    check(t_valid > t_inj_rise, "the test charge is converted");
+                else
+                    check(!(t_valid > t_inj_rise), "no conversion without a test charge");
+                sum += shot_code;
+                if (trial < 5 || shot < SHOTS - 1) begin
+                    wait_cycles(SETTLE - 2);
+                    check(tp_rst && cal_busy, "plate at VCAL through the settle wait");
+                end
             end
+            error = (sum > 128 * SHOTS) ? sum - 128 * SHOTS : 128 * SHOTS - sum;
+            if (error <= best_error) begin
+                best_error = error;
+                best = value;
+            end
+            if (trial < 5 && sum > 128 * SHOTS) kept = kept | (1 << bit_index);
         end
         wait (!cal_busy);
         #1;
         chosen = trim;
-        check(trim == 5'(kept), $sformatf("search ends at trim %0d, expected %0d", trim, kept));
-        check(cal_pinned == (kept == 0 || kept == 31), "pinned flag");
+        check(trim == 5'(best), $sformatf("search ends at trim %0d, expected %0d", trim, best));
+        check(cal_pinned == (best == 0 || best == 31), "pinned flag");
         check(cycles($realtime, t_tp_rise) == SETTLE, "busy until the last settle ends");
         $display("calibration with %0.3f fC: trim %0d, pinned %0d", charge, trim, cal_pinned);
     endtask

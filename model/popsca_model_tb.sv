@@ -55,7 +55,7 @@ module popsca_model_tb;
     endfunction
 
     // The error of a trim is that of its mean code. One conversion carries
-    // the noise draw of about 1.3 LSB rms, so the code is averaged over
+    // the noise draw of about 1.1 LSB rms, so the code is averaged over
     // MEAN_COUNT conversions, each from a settled baseline, as a test of the
     // chip would average it.
     localparam int MEAN_COUNT = 16;
@@ -81,15 +81,15 @@ module popsca_model_tb;
     // ------------------------------------------------------------------------
     // Calibration
     // ------------------------------------------------------------------------
-    int trials = 0;
+    int search_conversions = 0;
 
     always @(posedge valid) if (cal_busy) begin
-        trials++;
-        $display("trial %0d at trim %0d: code %0d", trials, trim, code);
+        search_conversions++;
+        $display("conversion %0d of the search at trim %0d: code %0d", search_conversions, trim, code);
     end
 
     task automatic calibrate(output int chosen);
-        trials = 0;
+        search_conversions = 0;
         restart(1'b1, 5'd16);
         wait (cal_busy);
         wait (!cal_busy);
@@ -99,7 +99,7 @@ module popsca_model_tb;
     task automatic report_calibration();
         $display("cal_trim = %0d", trim);
         $display("cal_pinned = %0d", cal_pinned);
-        $display("cal_trials = %0d", trials);
+        $display("cal_conversions = %0d", search_conversions);
     endtask
 
     // ------------------------------------------------------------------------

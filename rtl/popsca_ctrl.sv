@@ -14,7 +14,8 @@ module popsca_ctrl #(
     parameter int WATCHDOG_CYCLES    = 400,
     parameter int PLATE_CYCLES       = 500,
     parameter int INJECT_CYCLES      = 10,
-    parameter int CAL_TIMEOUT_CYCLES = 400
+    parameter int CAL_TIMEOUT_CYCLES = 400,
+    parameter int CAL_CONVERSIONS    = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,7 +37,11 @@ module popsca_ctrl #(
     output logic       cal_pinned
 );
 
-    localparam logic [7:0] CAL_TARGET = 8'd128;
+    // A trial sums CAL_CONVERSIONS codes and is judged against the target
+    // times that count.
+    localparam int SUM_BITS  = $clog2(255 * CAL_CONVERSIONS + 1);
+    localparam int SHOT_BITS = (CAL_CONVERSIONS > 1) ? $clog2(CAL_CONVERSIONS) : 1;
+    localparam logic [SUM_BITS-1:0] CAL_TARGET = SUM_BITS'(128 * CAL_CONVERSIONS);
 
     // ------------------------------------------------------------------------
     // Reset and comparator synchronisers
@@ -81,8 +86,8 @@ module popsca_ctrl #(
     logic [7:0]  count;
     logic        watchdog;
     logic        cal_timeout;
+    logic        shot_end;
     logic        trial_end;
-    logic        trial_keep;
     logic [5:0]  step;
 
     // Every wait is compared against the 12-bit timer
@@ -93,6 +98,10 @@ module popsca_ctrl #(
         || INJECT_CYCLES < 1 || INJECT_CYCLES > 4096
         || CAL_TIMEOUT_CYCLES < 1 || CAL_TIMEOUT_CYCLES > 4096) begin : timer_range
         $error("a wait parameter does not fit the 12-bit timer");
+    end
+
+    if (CAL_CONVERSIONS < 1 || CAL_CONVERSIONS > 64) begin : conversions_range
+        $error("CAL_CONVERSIONS must be 1 to 64");
     end
 
     // The watchdog would end INJECT with INJ still high
@@ -107,12 +116,12 @@ module popsca_ctrl #(
     assign watchdog = (state == INJECT || state == WAIT || state == CONVERT)
                    && (timer == 12'(WATCHDOG_CYCLES - 1));
 
-    // A trial ends after its restore, or as code 0 when INJ brings no trigger
+    // A conversion of the test charge ends after its restore, or as code 0
+    // when INJ brings no trigger
     assign cal_timeout = cal_busy && (state == ARMED) && !comp_level
                       && (timer == 12'(CAL_TIMEOUT_CYCLES - 1));
-    assign trial_end   = cal_timeout
+    assign shot_end    = cal_timeout
                       || (cal_busy && (state == REARM) && (timer == 12'(REARM_CYCLES - 1)));
-    assign trial_keep  = !cal_timeout && (code > CAL_TARGET);
 
     always_ff @(posedge clk or negedge reset_n_int) begin
         if (!reset_n_int) begin
@@ -267,16 +276,38 @@ module popsca_ctrl #(
     // TRIM_SET passes straight through until the first clock after release,
     // which copies it into the trim register, or the first trial 5'b10000
     // when CAL_EN is high. The step register is one-hot over the trials still
-    // to run. Bits 5 to 1 test trim bits 4 to 0, and bit 0 is the verifying
-    // conversion. Each trial's return loads the next trial value, so the
-    // ramp has the whole settle wait to follow the new trim.
-    logic [4:0] trim_reg;
-    logic [4:0] trial_bit;
-    logic [4:0] trim_next;
-    logic       loaded;
+    // to run. Bits 5 to 1 test trim bits 4 to 0, and bit 0 is a last trial
+    // at the search's result. Each trial's last return loads the next trial
+    // value, so the ramp has the whole settle wait to follow the new trim.
+    //
+    // One conversion carries about 1.1 LSB rms of noise against a trim step
+    // of about 1.9 LSB, so a trial sums CAL_CONVERSIONS codes, and the search
+    // ends on the trial trim whose sum came nearest the target, not on the
+    // last trim read above it. A tie goes to the later trial, so a search
+    // whose every trial timed out ends at the last one, trim 0, and is
+    // flagged as pinned.
+    logic [4:0]           trim_reg;
+    logic [4:0]           trial_bit;
+    logic [4:0]           trim_next;
+    logic                 loaded;
+    logic [SHOT_BITS-1:0] shot;
+    logic [SUM_BITS-1:0]  trial_sum;
+    logic [SUM_BITS-1:0]  sum_next;
+    logic [SUM_BITS-1:0]  trial_error;
+    logic [SUM_BITS-1:0]  best_error;
+    logic [4:0]           best_trim;
+    logic [4:0]           best_next;
+    logic                 trial_keep;
+    logic                 trial_best;
 
-    assign trial_bit = step[5:1];
-    assign trim_next = (trial_keep ? trim_reg : trim_reg & ~trial_bit) | (trial_bit >> 1);
+    assign trial_end   = shot_end && (shot == SHOT_BITS'(CAL_CONVERSIONS - 1));
+    assign sum_next    = trial_sum + (cal_timeout ? '0 : SUM_BITS'(code));
+    assign trial_keep  = sum_next > CAL_TARGET;
+    assign trial_error = (sum_next > CAL_TARGET) ? sum_next - CAL_TARGET : CAL_TARGET - sum_next;
+    assign trial_best  = trial_error <= best_error;
+    assign best_next   = trial_best ? trim_reg : best_trim;
+    assign trial_bit   = step[5:1];
+    assign trim_next   = (trial_keep ? trim_reg : trim_reg & ~trial_bit) | (trial_bit >> 1);
 
     always_ff @(posedge clk or negedge reset_n_int)
         if (!reset_n_int) begin
@@ -284,14 +315,31 @@ module popsca_ctrl #(
             step       <= '0;
             loaded     <= 1'b0;
             cal_pinned <= 1'b0;
+            shot       <= '0;
+            trial_sum  <= '0;
+            best_error <= '1;
+            best_trim  <= 5'd16;
         end else if (!loaded) begin
             trim_reg <= cal_en ? 5'b10000 : trim_set;
             step     <= cal_en ? 6'b100000 : 6'b000000;
             loaded   <= 1'b1;
         end else if (trial_end) begin
-            trim_reg <= trim_next;
-            step     <= step >> 1;
-            if (step[1]) cal_pinned <= (trim_next == 5'd0) || (trim_next == 5'd31);
+            shot      <= '0;
+            trial_sum <= '0;
+            step      <= step >> 1;
+            if (trial_best) begin
+                best_error <= trial_error;
+                best_trim  <= trim_reg;
+            end
+            if (step[0]) begin
+                trim_reg   <= best_next;
+                cal_pinned <= (best_next == 5'd0) || (best_next == 5'd31);
+            end else begin
+                trim_reg <= trim_next;
+            end
+        end else if (shot_end) begin
+            shot      <= shot + 1'b1;
+            trial_sum <= sum_next;
         end
 
     assign trim = loaded ? trim_reg : trim_set;

@@ -23,6 +23,8 @@ module popsca_ctrl_tb;
     localparam int  PDH_RST    = 20;             // cycles from VALID to the PDH following
     localparam int  QUIET      = 20;             // cycles of COMP low before the re-arm wait
     localparam int  REARM      = 30;             // cycles
+    localparam int  SHOTS      = 4;              // conversions a trial, the RTL default
+    localparam int  TARGET_SUM = 128 * SHOTS;
     localparam int  RESTORE    = PDH_RST + QUIET + REARM;   // VALID to armed, COMP low
 
     // ------------------------------------------------------------------------
@@ -336,105 +338,132 @@ module popsca_ctrl_tb;
     // Trim search
     // ------------------------------------------------------------------------
     // Follows one search from the CSA release to the end of the settle wait
-    // of the verifying conversion. The reference search is fed the codes that
-    // the DUT reports, and the scoreboard above checks those codes.
+    // after its last trial. A trial is SHOTS conversions at one trim. The
+    // reference search is fed the codes that the DUT reports, and the
+    // scoreboard above checks those codes.
     int search_cycles;
 
     task automatic trim_search(input real charge, input string label,
-                               output logic [4:0] final_trim, output int final_code);
+                               output logic [4:0] final_trim, output int final_error);
         logic [4:0] trial_trim;
         logic [4:0] test_bit;
         logic [4:0] next_trim;
+        logic [4:0] best_trim;
         realtime    last_return;
         int         conversions_before;
         int         changes_before;
-        int         trial_code;
+        int         shot_code;
+        int         sum;
+        int         error;
+        int         best_error;
         bit         keep;
         string      decision;
 
         test_charge_fc = charge;
         trial_trim = 5'b10000;
+        best_trim = trial_trim;
+        best_error = 1 << 30;
         check(trim == trial_trim && !cal_busy && !cal_pinned && tp_rst && !inj && bl_fast,
               {label, ": first trial loaded, idle in the first settle with BL_FAST high"});
 
         for (int trial = 0; trial < 6; trial++) begin
             test_bit = (trial < 5) ? 5'b10000 >> trial : 5'b00000;
+            sum = 0;
 
-            // Plate release
-            @(negedge tp_rst);
-            #0.1;
-            if (trial == 0)
-                check(cycles(t_tp_rst_fall, t_csa_fall) == SETTLE && t_busy_rise == t_tp_rst_fall
-                      && t_bl_fast_fall == t_tp_rst_fall && !bl_fast,
-                      {label, ": plate released, CAL_BUSY raised and BL_FAST low as the first settle ends"});
-            else
-                check(cycles(t_tp_rst_fall, last_return) == SETTLE,
-                      $sformatf("%s trial %0d: plate released %0d cycles after the return",
-                                label, trial, SETTLE));
-            check(cal_busy && busy_rises == 1, $sformatf("%s trial %0d: CAL_BUSY high", label, trial));
-            check(trim == trial_trim,
-                  $sformatf("%s trial %0d: TRIM %0d, expected %0d", label, trial, trim, trial_trim));
-            conversions_before = conversions;
-            changes_before = trim_changes;
+            for (int shot = 0; shot < SHOTS; shot++) begin
+                // Plate release
+                @(negedge tp_rst);
+                #0.1;
+                if (trial == 0 && shot == 0)
+                    check(cycles(t_tp_rst_fall, t_csa_fall) == SETTLE && t_busy_rise == t_tp_rst_fall
+                          && t_bl_fast_fall == t_tp_rst_fall && !bl_fast,
+                          {label, ": plate released, CAL_BUSY raised and BL_FAST low as the first settle ends"});
+                else
+                    check(cycles(t_tp_rst_fall, last_return) == SETTLE,
+                          $sformatf("%s trial %0d.%0d: plate released %0d cycles after the return",
+                                    label, trial, shot, SETTLE));
+                check(cal_busy && busy_rises == 1,
+                      $sformatf("%s trial %0d.%0d: CAL_BUSY high", label, trial, shot));
+                check(trim == trial_trim,
+                      $sformatf("%s trial %0d.%0d: TRIM %0d, expected %0d", label, trial, shot, trim, trial_trim));
+                conversions_before = conversions;
+                changes_before = trim_changes;
 
-            // Injection
-            @(posedge inj);
-            #0.1;
-            check(cycles(t_inj_rise, t_tp_rst_fall) == PLATE && !tp_rst && pdh_rst && ramp_arm,
-                  $sformatf("%s trial %0d: INJ rises %0d cycles after the plate release",
-                            label, trial, PLATE));
-            @(negedge inj);
-            #0.1;
-            check(cycles(t_inj_fall, t_inj_rise) == INJECT,
-                  $sformatf("%s trial %0d: INJ high for %0d cycles", label, trial, INJECT));
+                // Injection
+                @(posedge inj);
+                #0.1;
+                check(cycles(t_inj_rise, t_tp_rst_fall) == PLATE && !tp_rst && pdh_rst && ramp_arm,
+                      $sformatf("%s trial %0d.%0d: INJ rises %0d cycles after the plate release",
+                                label, trial, shot, PLATE));
+                @(negedge inj);
+                #0.1;
+                check(cycles(t_inj_fall, t_inj_rise) == INJECT,
+                      $sformatf("%s trial %0d.%0d: INJ high for %0d cycles", label, trial, shot, INJECT));
 
-            // Conversion or time-out, then the plate return
-            @(posedge tp_rst);
-            #0.1;
-            if (conversions != conversions_before) begin
-                trial_code = int'(code);
-                check(conversions == conversions_before + 1,
-                      $sformatf("%s trial %0d: one conversion", label, trial));
-                check(t_pdh_rst_fall > t_inj_fall && cycles(t_pdh_rst_fall, t_inj_fall) <= LISTEN,
-                      $sformatf("%s trial %0d: trigger within %0d cycles of INJ falling",
-                                label, trial, LISTEN));
-                check(t_comp_fall > t_pdh_rst_rise
-                      && edges_between(t_tp_rst_rise, t_comp_fall) == LATENCY + QUIET + REARM,
-                      $sformatf("%s trial %0d: plate returned %0d cycles after COMP has been low for %0d",
-                                label, trial, REARM, QUIET));
-            end else begin
-                trial_code = 0;
-                check(cycles(t_tp_rst_rise, t_inj_fall) == LISTEN && code == 8'd0
-                      && t_pdh_rst_fall < t_tp_rst_fall,
-                      $sformatf("%s trial %0d: no trigger, code 0 and plate returned %0d cycles after INJ",
-                                label, trial, LISTEN));
+                // Conversion or time-out, then the plate return
+                @(posedge tp_rst);
+                #0.1;
+                if (conversions != conversions_before) begin
+                    shot_code = int'(code);
+                    check(conversions == conversions_before + 1,
+                          $sformatf("%s trial %0d.%0d: one conversion", label, trial, shot));
+                    check(t_pdh_rst_fall > t_inj_fall && cycles(t_pdh_rst_fall, t_inj_fall) <= LISTEN,
+                          $sformatf("%s trial %0d.%0d: trigger within %0d cycles of INJ falling",
+                                    label, trial, shot, LISTEN));
+                    // COMP falls on the tail once the PDH follows SHO, or
+                    // under a script already at the end of the count
+                    if (use_model)
+                        check(t_comp_fall > t_pdh_rst_rise
+                              && edges_between(t_tp_rst_rise, t_comp_fall) == LATENCY + QUIET + REARM,
+                              $sformatf("%s trial %0d.%0d: plate returned %0d cycles after COMP has been low for %0d",
+                                        label, trial, shot, REARM, QUIET));
+                    else
+                        check(t_comp_fall < t_valid_rise && cycles(t_tp_rst_rise, t_valid_rise) == RESTORE,
+                              $sformatf("%s trial %0d.%0d: plate returned %0d cycles after VALID with COMP low",
+                                        label, trial, shot, RESTORE));
+                end else begin
+                    shot_code = 0;
+                    check(cycles(t_tp_rst_rise, t_inj_fall) == LISTEN && code == 8'd0
+                          && t_pdh_rst_fall < t_tp_rst_fall,
+                          $sformatf("%s trial %0d.%0d: no trigger, code 0 and plate returned %0d cycles after INJ",
+                                    label, trial, shot, LISTEN));
+                end
+                sum += shot_code;
+                last_return = t_tp_rst_rise;
+                check(cal_busy && !inj && ramp_arm && !ramp_run && !bl_fast && bl_fast_rises == 0,
+                      $sformatf("%s trial %0d.%0d: returned to the settle wait with BL_FAST low",
+                                label, trial, shot));
+                if (shot < SHOTS - 1)
+                    check(trim == trial_trim && trim_changes == changes_before && !cal_pinned,
+                          $sformatf("%s trial %0d.%0d: TRIM held within the trial", label, trial, shot));
             end
 
-            // Bit decision
-            keep = trial_code > 128;
-            next_trim = (keep ? trial_trim : trial_trim & ~test_bit) | (test_bit >> 1);
+            // Bit decision on the sum, and the trial nearest the target so far
+            keep = sum > TARGET_SUM;
+            error = keep ? sum - TARGET_SUM : TARGET_SUM - sum;
+            if (error <= best_error) begin
+                best_error = error;
+                best_trim = trial_trim;
+            end
+            if (trial < 5) next_trim = (keep ? trial_trim : trial_trim & ~test_bit) | (test_bit >> 1);
+            else           next_trim = best_trim;
             check(trim == next_trim && trim_changes - changes_before == int'(next_trim != trial_trim),
-                  $sformatf("%s trial %0d: code %0d gives TRIM %0d at the return, expected %0d",
-                            label, trial, trial_code, trim, next_trim));
-            if (trial == 4)
+                  $sformatf("%s trial %0d: sum %0d gives TRIM %0d at the return, expected %0d",
+                            label, trial, sum, trim, next_trim));
+            if (trial == 5)
                 check(cal_pinned == (next_trim == 5'd0 || next_trim == 5'd31)
                       && (!cal_pinned || t_pinned_rise == t_tp_rst_rise),
                       {label, ": CAL_PINNED set with the final trim"});
-            else if (trial < 4)
+            else
                 check(!cal_pinned, $sformatf("%s trial %0d: CAL_PINNED low", label, trial));
-            check(cal_busy && !inj && ramp_arm && !ramp_run && !bl_fast && bl_fast_rises == 0,
-                  $sformatf("%s trial %0d: returned to the settle wait with BL_FAST low", label, trial));
-            if (trial == 5) decision = "verify";
+            if (trial == 5) decision = "last";
             else if (keep)  decision = "keep";
             else            decision = "clear";
-            $display("%s trial %0d: trim %2d, code %3d, %s", label, trial, trial_trim, trial_code,
-                     decision);
+            $display("%s trial %0d: trim %2d, sum %4d, %s", label, trial, trial_trim, sum, decision);
             trial_trim = next_trim;
-            last_return = t_tp_rst_rise;
-            final_code = trial_code;
         end
 
-        // End of the verifying settle
+        // End of the last settle
         @(negedge cal_busy);
         #0.1;
         check(cycles(t_busy_fall, last_return) == SETTLE,
@@ -444,6 +473,21 @@ module popsca_ctrl_tb;
         check(pinned_rises == int'(cal_pinned), {label, ": CAL_PINNED rose at most once"});
         search_cycles = cycles(t_busy_fall, t_busy_rise);
         final_trim = trim;
+        final_error = best_error;
+    endtask
+
+    // COMP is raised as INJ falls and released so that each conversion of a
+    // search reads the next code of the script.
+    int script [6 * SHOTS];
+
+    task automatic scripted_codes();
+        foreach (script[k]) begin
+            @(negedge inj);
+            comp_forced = 1'b1;
+            @(posedge ramp_run);
+            wait_edges(script[k] - LATENCY);
+            comp_forced = 1'b0;
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -453,7 +497,7 @@ module popsca_ctrl_tb;
         int         events_before;
         int         conversions_before;
         logic [4:0] final_trim;
-        int         final_code;
+        int         final_error;
 
         // Normal conversion timing and settle
         start_from_reset(1'b0, 5'd21);
@@ -602,11 +646,11 @@ module popsca_ctrl_tb;
         // Search on the model, nominal charge
         use_model = 1'b1;
         start_from_reset(1'b1, 5'd4);
-        trim_search(4.0, "4 fC", final_trim, final_code);
+        trim_search(4.0, "4 fC", final_trim, final_error);
         check(final_trim >= 5'd12 && final_trim <= 5'd20 && !cal_pinned,
               $sformatf("4 fC: trim %0d lands mid-range", final_trim));
-        check(final_code > 128 && final_code <= 132,
-              $sformatf("4 fC: verifying code %0d just above 128", final_code));
+        check(final_error <= SHOTS,
+              $sformatf("4 fC: sum %0d from %0d at the final trim", final_error, TARGET_SUM));
         $display("cal_cycles_nominal = %0d", search_cycles);
         $display("cal_cycles_from_release = %0d", cycles(t_busy_fall, t_rst_rise));
         $display("trim_nominal = %0d", final_trim);
@@ -624,16 +668,16 @@ module popsca_ctrl_tb;
         busy_rises = 0;
         pinned_rises = 0;
         start_from_reset(1'b1, 5'd0);
-        trim_search(6.0, "6 fC", final_trim, final_code);
-        check(final_trim == 5'd31 && cal_pinned && final_code > 128,
+        trim_search(6.0, "6 fC", final_trim, final_error);
+        check(final_trim == 5'd31 && cal_pinned,
               $sformatf("6 fC: trim %0d pinned at 31", final_trim));
 
         busy_rises = 0;
         pinned_rises = 0;
         start_from_reset(1'b1, 5'd31);
         check(!cal_pinned, "reset clears CAL_PINNED");
-        trim_search(2.0, "2 fC", final_trim, final_code);
-        check(final_trim == 5'd0 && cal_pinned && final_code > 0 && final_code <= 128,
+        trim_search(2.0, "2 fC", final_trim, final_error);
+        check(final_trim == 5'd0 && cal_pinned && final_error < TARGET_SUM,
               $sformatf("2 fC: trim %0d pinned at 0", final_trim));
 
         // Search with no charge, every trial timing out
@@ -641,8 +685,9 @@ module popsca_ctrl_tb;
         pinned_rises = 0;
         conversions_before = conversions;
         start_from_reset(1'b1, 5'd16);
-        trim_search(0.0, "no charge", final_trim, final_code);
-        check(final_trim == 5'd0 && cal_pinned && final_code == 0 && conversions == conversions_before,
+        trim_search(0.0, "no charge", final_trim, final_error);
+        check(final_trim == 5'd0 && cal_pinned && final_error == TARGET_SUM
+              && conversions == conversions_before,
               $sformatf("no charge: trim %0d pinned at 0 without a conversion", final_trim));
         wait_edges(1000);
         check(conversions == conversions_before && cal_pinned && !cal_busy, "no charge: armed and idle");
@@ -658,17 +703,46 @@ module popsca_ctrl_tb;
         @(negedge inj);
         @(posedge valid);
         #0.1;
-        check(last_by_watchdog && code == 8'd255, "COMP stuck: first trial ends by the watchdog");
+        check(last_by_watchdog && code == 8'd255, "COMP stuck: first conversion ends by the watchdog");
         wait_edges(5000);
         check(conversions == conversions_before + 1 && cal_busy && !tp_rst && trim == 5'd16
               && pdh_rst && ramp_arm && !ramp_run && !inj && !bl_fast,
               "COMP stuck: the search waits in the restore with the plate released");
         comp_forced = 1'b0;
         wait_edges(LATENCY + QUIET + REARM - 1);
-        check(!tp_rst, "COMP stuck: plate still released one cycle before the trial ends");
+        check(!tp_rst, "COMP stuck: plate still released one cycle before the conversion ends");
         wait_edges(1);
-        check(tp_rst && trim == 5'd24 && cal_busy,
-              "COMP stuck: the trial ends 30 cycles after the count and keeps its bit for code 255");
+        check(tp_rst && trim == 5'd16 && cal_busy,
+              "COMP stuck: the conversion ends 30 cycles after the count and the trial goes on at trim 16");
+
+        // Scripted codes. The first trial's sum clears bit 4 although its
+        // first code is above 128. The fifth reads exactly 128 and clears bit
+        // 0, so the search's result is 14, but the search ends on 15, whose
+        // sum came nearest the target.
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd16);
+        script = '{131, 126, 126, 126,  143, 143, 143, 143,  135, 135, 135, 135,
+                   131, 131, 131, 131,  128, 128, 128, 128,  131, 131, 131, 131};
+        fork
+            trim_search(0.0, "scripted", final_trim, final_error);
+            scripted_codes();
+        join
+        check(final_trim == 5'd15 && final_error == 0 && !cal_pinned,
+              $sformatf("scripted: ends at trim %0d, expected 15, the trial that read 128", final_trim));
+
+        // Two trials equally far from the target: the later one is taken
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd16);
+        script = '{126, 126, 126, 126,  143, 143, 143, 143,  135, 135, 135, 135,
+                   129, 129, 128, 128,  128, 127, 128, 127,  129, 129, 129, 129};
+        fork
+            trim_search(0.0, "tie", final_trim, final_error);
+            scripted_codes();
+        join
+        check(final_trim == 5'd15 && final_error == 2,
+              $sformatf("tie: ends at trim %0d, expected 15, the later of two trials 2 counts off", final_trim));
         use_model = 1'b1;
 
         // Reset during a trial's injection

@@ -84,13 +84,16 @@ def test_twice_the_gain_gives_about_twice_the_counts(image, tmp_path):
 
 
 # ---------------------------------------------------------------- calibration
-def test_calibration_finds_the_trim_that_reads_just_above_128(image, tmp_path):
+# The binary search's result is the last trim read above 128, one step below
+# the trim that reads 128 here, and the search ends on the latter.
+@pytest.mark.parametrize("inject, nearest", [(4.0, 14), (4.08, 15)])
+def test_calibration_ends_on_the_trim_nearest_128(image, tmp_path, inject, nearest):
     params = tmp_path / "params.txt"
-    linear_params(params)
+    linear_params(params, inject=inject)
     _, found = run(image, params, "+mode=calibrate")
-    codes = {code: expected_code(4.0, code) for code in range(32)}
-    assert codes[13] > 128 >= codes[14]
-    assert found["cal_trim"] == 13
+    codes = {code: expected_code(inject, code) for code in range(32)}
+    assert codes[nearest - 1] > 128 == codes[nearest]
+    assert found["cal_trim"] == nearest
     assert found["cal_pinned"] == 0
 
 
@@ -108,6 +111,17 @@ SEED_LINE = re.compile(r"^seed (\d+): trim (\d+), code ([\d.]+), error ([\d.]+) 
 
 def seed_errors(text):
     return {int(match[0]): float(match[3]) for match in SEED_LINE.findall(text)}
+
+
+def test_seeds_without_noise_all_end_on_the_trim_that_reads_128(image, tmp_path):
+    params = tmp_path / "params.txt"
+    linear_params(params)
+    result, found = run(image, params, "+mode=seeds", "+seeds=2")
+    assert found.get("model_done") == 1, result.stdout + result.stderr
+    assert found["cal_seeds"] == 2
+    assert found["cal_trim_least"] == found["cal_trim_most"] == 14
+    assert found["cal_error_worst_pct"] == 0
+    assert found["cal_beyond_count"] == 0
 
 
 @pytest.mark.parametrize("noise_mv", [2.2, 12.0])

@@ -131,6 +131,7 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
 
     make noise-budget    # ENC by source from A/B runs of the enc bench, at the three corners
     make crossings       # each block's shortest bench at five crossing corners
+    make cal-seeds       # the trim search over 200 noise seeds at the mismatch samples and three crossings
     make enc-sweep       # ENC against sensor capacitance, 0 to 20 pF, at tt and fast_hot
     make datasheet RUN="the CI run of commit ..."   # doc/datasheet.rst from the runs of the last make test
 
@@ -144,3 +145,4 @@ RST_N must stay low for at least 10 us after the supply is up, so that the Mf re
 - `doc/noise_budget.rst`: ENC by noise source at the three corners.
 - `doc/enc_vs_cdet.rst`: ENC against sensor capacitance.
 - `doc/crossings.rst`: block benches at the crossing corners.
+- `doc/cal_seeds.rst`: the trim search over noise seeds at the mismatch samples and crossings.
