@@ -476,18 +476,24 @@ module popsca_ctrl_tb;
         final_error = best_error;
     endtask
 
-    // COMP is raised as INJ falls and released so that each conversion of a
-    // search reads the next code of the script.
+    // A search from reset in which COMP is raised as INJ falls and released
+    // so that each conversion reads the next code of the script
     int script [6 * SHOTS];
 
-    task automatic scripted_codes();
-        foreach (script[k]) begin
-            @(negedge inj);
-            comp_forced = 1'b1;
-            @(posedge ramp_run);
-            wait_edges(script[k] - LATENCY);
-            comp_forced = 1'b0;
-        end
+    task automatic scripted_search(input string label, output logic [4:0] final_trim, output int final_error);
+        busy_rises = 0;
+        pinned_rises = 0;
+        start_from_reset(1'b1, 5'd16);
+        fork
+            trim_search(0.0, label, final_trim, final_error);
+            foreach (script[k]) begin
+                @(negedge inj);
+                comp_forced = 1'b1;
+                @(posedge ramp_run);
+                wait_edges(script[k] - LATENCY);
+                comp_forced = 1'b0;
+            end
+        join
     endtask
 
     // ------------------------------------------------------------------------
@@ -719,28 +725,16 @@ module popsca_ctrl_tb;
         // first code is above 128. The fifth reads exactly 128 and clears bit
         // 0, so the search's result is 14, but the search ends on 15, whose
         // sum came nearest the target.
-        busy_rises = 0;
-        pinned_rises = 0;
-        start_from_reset(1'b1, 5'd16);
         script = '{131, 126, 126, 126,  143, 143, 143, 143,  135, 135, 135, 135,
                    131, 131, 131, 131,  128, 128, 128, 128,  131, 131, 131, 131};
-        fork
-            trim_search(0.0, "scripted", final_trim, final_error);
-            scripted_codes();
-        join
+        scripted_search("scripted", final_trim, final_error);
         check(final_trim == 5'd15 && final_error == 0 && !cal_pinned,
               $sformatf("scripted: ends at trim %0d, expected 15, the trial that read 128", final_trim));
 
         // Two trials equally far from the target: the later one is taken
-        busy_rises = 0;
-        pinned_rises = 0;
-        start_from_reset(1'b1, 5'd16);
         script = '{126, 126, 126, 126,  143, 143, 143, 143,  135, 135, 135, 135,
                    129, 129, 128, 128,  128, 127, 128, 127,  129, 129, 129, 129};
-        fork
-            trim_search(0.0, "tie", final_trim, final_error);
-            scripted_codes();
-        join
+        scripted_search("tie", final_trim, final_error);
         check(final_trim == 5'd15 && final_error == 2,
               $sformatf("tie: ends at trim %0d, expected 15, the later of two trials 2 counts off", final_trim));
         use_model = 1'b1;
