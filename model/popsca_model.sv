@@ -197,6 +197,7 @@ module popsca_model (
     // ------------------------------------------------------------------------
     // The live charges are packed at the front of the list, so that a step
     // visits only those. With the list full a new charge replaces the oldest.
+    real  youngest = -1.0e30;
     real  pulse_time      [PULSES];
     real  pulse_amplitude [PULSES];
     int   live = 0;
@@ -214,6 +215,7 @@ module popsca_model (
         end
         pulse_time[slot]      = $realtime + delay;
         pulse_amplitude[slot] = peak_volts(charge) / shape_peak;
+        youngest = $realtime + delay;
         -> wake;
     endtask
 
@@ -365,15 +367,27 @@ module popsca_model (
     // Time steps
     // ------------------------------------------------------------------------
     // Steps are taken only while a charge is still shaping, so long waits
-    // cost no simulation time.
+    // cost no simulation time. Once the youngest charge is TAIL_AGE old only
+    // CSA tails with tau_f of 1.4 us or more are left, and every tenth step
+    // updates, on the same grid.
+    localparam real TAIL_AGE   = 8000.0;
+    localparam int  TAIL_STEPS = 10;
+
     initial begin
+        int skipped;
         wait (shape_peak > 0.0);
+        skipped = 0;
         forever begin
             if (live == 0) @(wake);
             #(STEP);
-            update_sho();
-            update_pdo();
-            compare();
+            if ($realtime - youngest > TAIL_AGE && skipped < TAIL_STEPS - 1) begin
+                skipped++;
+            end else begin
+                skipped = 0;
+                update_sho();
+                update_pdo();
+                compare();
+            end
         end
     end
 
