@@ -285,10 +285,10 @@ CALIBRATION = [
     ("seeds beyond 3 %", "cal_seeds", "cal_beyond_count", "model"),
     ("least trim chosen over the seeds", "cal_seeds", "cal_trim_least", "model"),
     ("greatest trim chosen over the seeds", "cal_seeds", "cal_trim_most", "model"),
-    ("trim chosen with seed 1", "model", "cal_trim", "model"),
-    ("trim pinned at 0 or 31, seed 1", "model", "cal_pinned", "model"),
-    ("mean 4 fC code after calibration, seed 1", "model", "code_cal", "model"),
-    ("error after calibration, seed 1 (%)", "model", "cal_error_pct", "model"),
+    ("trim chosen in the model bench", "model", "cal_trim", "model"),
+    ("trim pinned at 0 or 31, model bench", "model", "cal_pinned", "model"),
+    ("mean 4 fC code after calibration, model bench", "model", "code_cal", "model"),
+    ("error after calibration, model bench (%)", "model", "cal_error_pct", "model"),
     ("trim chosen in the channel_trim bench", "channel_trim", "cal_trim", "model"),
     ("4 fC code at that trim", "channel_trim", "code", "extracted"),
     ("model's 4 fC code at that trim, noise off", "channel_trim", "model_code", "model"),
@@ -296,9 +296,8 @@ CALIBRATION = [
 ]
 
 MISMATCH = [("test charge (fC)", "inject_fc"), ("mean code at trim 16", "code_mid"),
-            ("error before trim (%)", "untrimmed_error_pct"), ("trim chosen, seed 1", "cal_trim"),
-            ("mean code after calibration, seed 1", "code_cal"),
-            ("error after calibration, seed 1 (%)", "cal_error_pct")]
+            ("error before trim (%)", "untrimmed_error_pct"), ("trim chosen", "cal_trim"),
+            ("mean code after calibration", "code_cal"), ("error after calibration (%)", "cal_error_pct")]
 
 LINEARITY = [
     ("INL, endpoint fit (LSB)", "model", "inl_lsb", "model"),
