@@ -107,20 +107,21 @@ module popsca_model (
     // ------------------------------------------------------------------------
     // CR-RC response with time constant tau to a CSA step that decays with
     // tau_f, for a unit step at age 0
-    real a, b, first, second;
+    real tail_rate, shape_rate, tail_weight, ramp_weight;
 
     task set_shape();
-        a = 1.0 / (tauf_us * 1.0e3);
-        b = 1.0 / shaper_tau_ns;
-        first  = -a / ((b - a) * (b - a));
-        second = -b / (a - b);
+        tail_rate   = 1.0 / (tauf_us * 1.0e3);
+        shape_rate  = 1.0 / shaper_tau_ns;
+        tail_weight = -tail_rate / ((shape_rate - tail_rate) * (shape_rate - tail_rate));
+        ramp_weight = -shape_rate / (tail_rate - shape_rate);
     endtask
 
     function real crrc(input real age);
         real shaped;
         if (age <= 0.0) return 0.0;
-        shaped = $exp(-b * age);
-        return (first * $exp(-a * age) - first * shaped + second * age * shaped) / shaper_tau_ns;
+        shaped = $exp(-shape_rate * age);
+        return (tail_weight * $exp(-tail_rate * age) - tail_weight * shaped
+                + ramp_weight * age * shaped) / shaper_tau_ns;
     endfunction
 
     // piecewise-linear curves of nine points, held flat beyond their ends

@@ -105,9 +105,9 @@ module popsca_model_tb;
     // ------------------------------------------------------------------------
     // Calibration over noise seeds
     // ------------------------------------------------------------------------
-    // One calibration in a few dozen misses by a trim step or two, so the
-    // error of the calibrated trim is taken over many noise seeds, each a
-    // whole start-up with the mean of 16 conversions after it.
+    // The trim that a search ends on depends on the noise draws of its
+    // trials, so the error of the calibrated trim is taken over many noise
+    // seeds, each a whole start-up with the mean of 16 conversions after it.
     localparam real CAL_LIMIT = 3.0;
 
     task automatic calibrate_seeds();
