@@ -30,14 +30,20 @@ doc/csa_core_layout.png: build/layout/csa_core.gds layout/csa_core_png.py
 	$(PYTHON) layout/csa_core_png.py
 
 # ---------------------------------------------------------------- flow
-flow:
+# the routed controller with its timing and power, which the flow bench and
+# the whole-channel bench's power read
+FLOW_SOURCES := rtl/popsca_ctrl.sv $(wildcard flow/*)
+
+flow: build/flow/figures.txt
+
+build/flow/figures.txt: $(FLOW_SOURCES)
 	sh flow/run.sh
 
 # ---------------------------------------------------------------- tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout flow
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
@@ -45,7 +51,7 @@ signoff: rtl layout
 test: rtl tb pytest signoff
 
 # ---------------------------------------------------------------- design runs
-conversion: rtl layout
+conversion: rtl layout flow
 	signoff sim signoff/popsca.toml channel_mid_trim --corner tt --samples 0
 
 sizing:

@@ -52,7 +52,12 @@ VIEWS = {
 FIGURE_VIEWS = {
     "channel_trim.code": "extracted",
     "channel_trim.model_error_lsb": "extracted and model",
+    "channel_mid_trim.power_with_controller_mw": "extracted and flow",
 }
+# The power row's figure holds the analog supplies alone, so its line gives
+# the channel with its controller from the own row, with the row's own
+# figure beside it.
+WITH_CONTROLLER = {"power": "power_with_controller"}
 
 
 class DatasheetError(RuntimeError):
@@ -215,14 +220,37 @@ def row_line(run, row, pending):
     return [label, limit_text(row) + unit, *cells, view, status]
 
 
-def row_table(run, rows, pending):
+def with_controller(line, own_line, row):
+    """The power row's line with the own row's figures and status."""
+    label, limit, *cells, _, _ = line
+    _, _, *own_cells, own_view, own_status = own_line
+    shown = [f"{own} (analog {alone})" if own and alone else own for own, alone in zip(own_cells, cells)]
+    return [f"{label}, channel with controller ({WITH_CONTROLLER[row['name']]})", limit, *shown,
+            own_view, own_status]
+
+
+def row_lines(run, rows, pending, own_rows):
+    own_rows = {row["name"]: row for row in own_rows}
+    lines = []
+    for row in rows:
+        line = row_line(run, row, pending)
+        if row["name"] in WITH_CONTROLLER:
+            own = own_rows[WITH_CONTROLLER[row["name"]]]
+            if own["max"] != row["max"]:
+                raise DatasheetError(f"{own['name']} and {row['name']} have different limits")
+            line = with_controller(line, row_line(run, own, pending), row)
+        lines.append(line)
+    return lines
+
+
+def row_table(run, rows, pending, own_rows):
     header = ["row", "limit", *CORNERS, "view", "status"]
-    return table(header, [row_line(run, row, pending) for row in rows])
+    return table(header, row_lines(run, rows, pending, own_rows))
 
 
-def markdown_rows(run, rows, pending):
+def markdown_rows(run, rows, pending, own_rows):
     lines = [["row", "limit", *CORNERS, "view", "status"]]
-    lines += [row_line(run, row, pending) for row in rows]
+    lines += row_lines(run, rows, pending, own_rows)
     text = ["| " + " | ".join(lines[0]) + " |", "|---" * len(lines[0]) + "|"]
     return "\n".join(text + ["| " + " | ".join(line) + " |" for line in lines[1:]])
 
@@ -238,8 +266,8 @@ def write_readme(path, run, spec_rows, own_rows, pending):
         raise DatasheetError(f"{path} has not one pair of table markers")
     head, rest = text.split(README_START)
     _, tail = rest.split(README_END)
-    tables = (f"{README_START}\n\nThe specification's rows:\n\n{markdown_rows(run, spec_rows, pending)}\n\n"
-              f"The project's own rows:\n\n{markdown_rows(run, own_rows, pending)}\n\n{README_END}")
+    tables = (f"{README_START}\n\nThe specification's rows:\n\n{markdown_rows(run, spec_rows, pending, own_rows)}"
+              f"\n\nThe project's own rows:\n\n{markdown_rows(run, own_rows, pending, own_rows)}\n\n{README_END}")
     with open(path, "w") as handle:
         handle.write(head + tables + tail)
     print(f"wrote the tables of {path}")
@@ -369,11 +397,14 @@ def power_table(run):
     flow_point = run.only_point("flow")
     logic = run.figure("flow", "logic_power_mw", flow_point)
     analog = run.figure("channel_mid_trim", "power_mw", "tt")
+    total = run.figure("channel_mid_trim", "power_with_controller_mw", "tt")
     lines = [["analog blocks, 4 fC conversion at trim 16", number(analog), "", "", "extracted"]]
     lines.append(["analog blocks, 4 fC conversion at the calibrated trim",
                   *(number(run.figure("channel_trim", "power_mw", corner)) for corner in CORNERS), "extracted"])
-    lines.append(["controller, typical library, default activity", number(logic), "", "", "flow, estimate"])
-    lines.append(["channel with controller, at trim 16", number(analog + logic), "", "", "sum of the two"])
+    lines.append(["controller, routed, typical library, the same conversion", number(logic), "", "",
+                  "flow, gate-level activity"])
+    lines.append(["channel with controller, at trim 16 (power_with_controller)", number(total), "", "",
+                  "extracted and flow"])
     return table(["power (mW)", *CORNERS, "view"], lines)
 
 
@@ -487,8 +518,8 @@ def main():
         "SEEDS_RUN": f"The runs were made on commit {seeds_made.group(1)}{seeds_made.group(2) or ''}.",
         "CSA_RUN": csa_sentence(run),
         "LAYOUT_SIZE": layout_size(),
-        "TABLE spec": row_table(run, spec_rows, pending),
-        "TABLE own": row_table(run, own_rows, pending),
+        "TABLE spec": row_table(run, spec_rows, pending, own_rows),
+        "TABLE own": row_table(run, own_rows, pending, own_rows),
         "TABLE design": corner_table(run, DESIGN),
         "TABLE enc": enc,
         "TABLE calibration": corner_table(run, CALIBRATION),

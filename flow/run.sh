@@ -7,38 +7,25 @@ fail() {
     exit 1
 }
 
-# RTL_FILE stands in for the project's RTL, for a copy taken from git while
-# the working file does not parse.
-if [ -n "${RTL_FILE:-}" ]; then
-    [ -f "$RTL_FILE" ] || fail "no RTL at $RTL_FILE"
-    rtl=$(cd "$(dirname "$RTL_FILE")" && pwd -P)/$(basename "$RTL_FILE")
-fi
-
 cd "$(dirname "$0")/.." || exit 1
 root=$(pwd -P)
 flow=$root/flow
-rtl=${rtl:-$root/rtl/popsca_ctrl.sv}
+rtl=$root/rtl/popsca_ctrl.sv
 cores=${NUM_CORES:-2}
+PYTHON_CELLS=${PYTHON:-python3}
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the ORFS Makefile"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 [ -f "$rtl" ] || fail "no RTL at $rtl"
 
 # ---------------------------------------------------------------- work folder
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-    given=$SIGNOFF_DIR
-else
-    mkdir -p "$root/build" || exit 1
-    given=$root/build
-fi
-parent=$(cd "$given" 2>/dev/null && pwd -P) || fail "no folder $given"
-case $parent in
-    /|"") fail "refusing a work folder at the file system root" ;;
-esac
-work=$parent/flow
+# The routed controller is built here and judged by the flow bench, which
+# reads figures.txt (measure/flow.py).
+work=$root/build/flow
 [ -L "$work" ] && fail "$work is a link"
 
 # A folder is cleared only if it carries the marker of an earlier run, to
-# avoid deleting files that a stray SIGNOFF_DIR points at.
+# avoid deleting files of another origin.
 if [ -d "$work" ] && [ -n "$(ls -A "$work")" ]; then
     [ -f "$work/.popsca_flow" ] || fail "$work holds files of another origin"
     find "$work" -mindepth 1 -delete || fail "cannot clear $work"
@@ -46,10 +33,17 @@ fi
 mkdir -p "$work" || exit 1
 touch "$work/.popsca_flow"
 
+# The sources of the figures, whose hashes the flow bench compares with the
+# project's files before it reports them
+sources="rtl/popsca_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/fastroute.tcl
+flow/tracks.tcl flow/timing.tcl flow/power_tb.sv flow/cell_models.py"
+(cd "$root" && sha256sum $sources) > "$work/sources.sha256" || fail "cannot hash the sources"
+
 # ---------------------------------------------------------------- flow
-# yosys-abc hangs under a long TMPDIR.
+# yosys-abc hangs under a long TMPDIR. The flow's make is kept out of the
+# job server of a make that runs this script.
 start=$(date +%s)
-TMPDIR=/tmp make -C "$work" -f "$FLOW_HOME/Makefile" \
+TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$work" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" RTL_FILE="$rtl" \
     NUM_CORES="$cores" > "$work/flow.log" 2>&1 \
     || fail "the flow stopped; see $work/flow.log"
@@ -65,6 +59,18 @@ done
 routed=$(sed -n 's/.*DRT-0199\].*Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [ -n "$routed" ] || fail "no violation count in $logs/5_2_route.log"
 
+# ---------------------------------------------------------------- activity
+# The routed netlist runs in Icarus on a functional copy of the kit's cell
+# models through the window of the whole-channel run's power average, and
+# the typical session reads the switching activity from its dump.
+$PYTHON_CELLS "$flow/cell_models.py" "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog" "$work/cells.v" \
+    || fail "cannot write the functional cell models"
+iverilog -g2012 -o "$work/power_tb.vvp" "$work/cells.v" "$results/6_final.v" "$flow/power_tb.sv" \
+    > "$work/power_tb.log" 2>&1 || fail "the workload does not compile; see $work/power_tb.log"
+vvp -n "$work/power_tb.vvp" +vcd="$work/power.vcd" >> "$work/power_tb.log" 2>&1 \
+    || fail "the workload failed; see $work/power_tb.log"
+grep -q '^workload = passed$' "$work/power_tb.log" || fail "the workload did not pass; see $work/power_tb.log"
+
 # ---------------------------------------------------------------- timing
 # The typical session also gives the power, the cell count and a DRC and
 # antenna check of the final database.
@@ -76,7 +82,7 @@ for corner in slow fast typ; do
         typ)  liberty=$lib/sg13g2_stdcell_typ_1p20V_25C.lib   scale=1 ;;
     esac
     TIMING_CORNER=$corner TIMING_LIB=$liberty TIMING_CAP_SCALE=$scale \
-    TIMING_RESULTS=$results TIMING_SDC=$flow/constraint.sdc TIMING_WORK=$work \
+    TIMING_RESULTS=$results TIMING_SDC=$flow/constraint.sdc TIMING_WORK=$work TIMING_VCD=$work/power.vcd \
         openroad -no_init -exit -threads 1 "$flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
         || fail "the $corner timing session stopped; see $work/timing_$corner.log"
 done
@@ -100,12 +106,16 @@ cells=$(value cells typ) || exit 1
 final=$(value route_violations typ) || exit 1
 
 # ---------------------------------------------------------------- figures
-echo "setup_slack_slow_ns = $setup_slow"
-echo "hold_slack_slow_ns = $hold_slow"
-echo "setup_slack_fast_ns = $setup_fast"
-echo "hold_slack_fast_ns = $hold_fast"
-echo "route_violations = $(( routed > final ? routed : final ))"
-echo "derate_pct = $(awk "BEGIN { print ($derate_slow < $derate_fast) ? $derate_slow : $derate_fast }")"
-echo "period_ns = $(awk "BEGIN { print ($period_slow > $period_fast) ? $period_slow : $period_fast }")"
-echo "cells = $cells"
-echo "logic_power_mw = $power"
+{
+    echo "setup_slack_slow_ns = $setup_slow"
+    echo "hold_slack_slow_ns = $hold_slow"
+    echo "setup_slack_fast_ns = $setup_fast"
+    echo "hold_slack_fast_ns = $hold_fast"
+    echo "route_violations = $(( routed > final ? routed : final ))"
+    echo "derate_pct = $(awk "BEGIN { print ($derate_slow < $derate_fast) ? $derate_slow : $derate_fast }")"
+    echo "period_ns = $(awk "BEGIN { print ($period_slow > $period_fast) ? $period_slow : $period_fast }")"
+    echo "cells = $cells"
+    echo "logic_power_mw = $power"
+} > "$work/figures.tmp" || fail "cannot write the figures"
+mv "$work/figures.tmp" "$work/figures.txt" || exit 1
+cat "$work/figures.txt"

@@ -81,10 +81,17 @@ report_checks -path_delay max -format full_clock_expanded -digits 3 > $work/${co
 report_checks -path_delay min -format full_clock_expanded -digits 3 > $work/${corner}_hold.rpt
 
 # ---------------------------------------------------------------- power
-# The tool's default activity is kept: 0.1 transitions a cycle and duty 0.5
-# on each data input, propagated through the gates. It leaves most register
-# outputs static, so the figure is nearly all clock and register clock power.
+# The activity of every cell pin is read from the gate-level run of the
+# routed netlist (flow/power_tb.sv), which dumps only the window of the
+# whole-channel run's power average.
 if {$corner eq "typ"} {
+    sta::redirect_string_begin
+    read_vcd -scope power_tb/dut $env(TIMING_VCD)
+    set annotated [sta::redirect_string_end]
+    puts $annotated
+    if {![regexp {Annotated (\d+) pin activities} $annotated -> pins] || $pins == 0} {
+        error "the dump annotated no pin activity"
+    }
     set power [sta::redirect_string_begin]
     report_power -digits 6
     set power [sta::redirect_string_end]

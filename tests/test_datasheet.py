@@ -29,3 +29,11 @@ def test_avdd_in_noise_follows_enc_and_falls_with_the_coupling():
 
 def test_avdd_in_noise_of_a_missing_figure_is_not_a_number():
     assert math.isnan(datasheet.avdd_in_noise_uv(math.nan, 5.0))
+
+
+def test_the_power_line_gives_the_channel_with_its_controller():
+    line = ["power", "at most 1.3 mW", "0.7826", "", "", "extracted", "met"]
+    own = ["power_with_controller", "at most 1.3 mW", "1.442", "", "", "extracted and flow", "missed, pending"]
+    assert datasheet.with_controller(line, own, {"name": "power"}) == [
+        "power, channel with controller (power_with_controller)", "at most 1.3 mW", "1.442 (analog 0.7826)",
+        "", "", "extracted and flow", "missed, pending"]
