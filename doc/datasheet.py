@@ -439,7 +439,8 @@ def flow_table(run):
     entries = [("setup slack, slow (ns)", "setup_slack_slow_ns"), ("hold slack, slow (ns)", "hold_slack_slow_ns"),
                ("setup slack, fast (ns)", "setup_slack_fast_ns"), ("hold slack, fast (ns)", "hold_slack_fast_ns"),
                ("routing violations", "route_violations"), ("derate (%)", "derate_pct"),
-               ("clock period (ns)", "period_ns"), ("cells", "cells"), ("power, typical (mW)", "logic_power_mw")]
+               ("clock period (ns)", "period_ns"), ("cells", "cells"), ("clock gates (sg13g2_lgcp_1)", "clock_gates"),
+               ("power, typical library, gate-level activity (mW)", "logic_power_mw")]
     return table(["figure", "value"], [[label, number(run.figure("flow", name, point))] for label, name in entries])
 
 

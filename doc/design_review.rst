@@ -377,8 +377,8 @@ stages of the plan.
        channel near 1.3 mW.
      - serious
      - Clock gating and power from activity.
-     - flow power row
-     - open: the controller for orbit
+     - own row power_with_controller
+     - met (H3)
 
 4 Findings on the changed plan
 ------------------------------
@@ -609,9 +609,10 @@ names as the other way, was not tried.
 7 Findings on the release
 -------------------------
 
-The datasheet was read against the benches and the netlists, and the
-model's calibration was run over many noise seeds. The findings are listed
-in the following table.
+The datasheet was read against the benches and the netlists, the model's
+calibration was run over many noise seeds, and the routed controller's
+power was taken from a gate-level run. The findings are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -636,4 +637,11 @@ in the following table.
      - serious
      - Four conversions a trial, nearest trial kept.
      - cal_seeds, 200 seeds a corner
+     - met
+   * - H3
+     - The search's 40 registers, clocked every cycle, put the channel
+       with its controller at 1.44 mW, and no row judged that sum.
+     - serious
+     - Kit clock gate on those registers.
+     - own row power_with_controller
      - met

@@ -13,6 +13,11 @@ export VERILOG_FILES       = $(RTL_FILE)
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
+# The platform's map file gives OPENROAD_CLKGATE, which the controller's
+# clock gate instantiates, the kit's sg13g2_lgcp_1 under this define and a
+# plain wire without it.
+export VERILOG_DEFINES     = -D OPENROAD_CLKGATE
+
 # ---------------------------------------------------------------- corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -104,6 +104,7 @@ period_fast=$(value period_fast_ns fast) || exit 1
 power=$(value logic_power_mw typ) || exit 1
 cells=$(value cells typ) || exit 1
 final=$(value route_violations typ) || exit 1
+gates=$(value clock_gates typ) || exit 1
 
 # ---------------------------------------------------------------- figures
 {
@@ -115,6 +116,7 @@ final=$(value route_violations typ) || exit 1
     echo "derate_pct = $(awk "BEGIN { print ($derate_slow < $derate_fast) ? $derate_slow : $derate_fast }")"
     echo "period_ns = $(awk "BEGIN { print ($period_slow > $period_fast) ? $period_slow : $period_fast }")"
     echo "cells = $cells"
+    echo "clock_gates = $gates"
     echo "logic_power_mw = $power"
 } > "$work/figures.tmp" || fail "cannot write the figures"
 mv "$work/figures.tmp" "$work/figures.txt" || exit 1

@@ -102,13 +102,18 @@ if {$corner eq "typ"} {
     figure logic_power_mw [expr {$watts * 1e3}]
 
     set cells 0
+    set gates 0
     foreach instance [[ord::get_db_block] getInsts] {
         set master [$instance getMaster]
         if {![$master isFiller] && [$master getType] ni {CORE_WELLTAP ENDCAP}} {
             incr cells
         }
+        if {[$master getName] eq "sg13g2_lgcp_1"} {
+            incr gates
+        }
     }
     puts "cells = $cells"
+    puts "clock_gates = $gates"
 }
 
 # ---------------------------------------------------------------- route

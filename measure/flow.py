@@ -21,7 +21,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "flow")
 FIGURES = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-           "route_violations", "derate_pct", "period_ns", "cells", "logic_power_mw")
+           "route_violations", "derate_pct", "period_ns", "cells", "clock_gates", "logic_power_mw")
 REQUIRED_SOURCES = ("rtl/popsca_ctrl.sv", "flow/run.sh")
 
 
@@ -29,15 +29,19 @@ class FlowError(Exception):
     pass
 
 
+def read_lines(path, advice):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError:
+        raise FlowError(f"no {path}: {advice}") from None
+
+
 def check_sources(build=BUILD, root=ROOT):
     """Raises FlowError unless each source listed in the build has the hash
     recorded there."""
     path = os.path.join(build, "sources.sha256")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError:
-        raise FlowError(f"no {path}: run make flow") from None
+    lines = read_lines(path, "run make flow")
     listed = []
     for line in lines:
         match = re.fullmatch(r"([0-9a-f]{64})  (\S+)", line)
@@ -61,11 +65,7 @@ def read_figures(build=BUILD, root=ROOT):
     """The build's figures by name, after check_sources."""
     check_sources(build, root)
     path = os.path.join(build, "figures.txt")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError:
-        raise FlowError(f"no {path}: the flow did not finish") from None
+    lines = read_lines(path, "the flow did not finish")
     found = {}
     for line in lines:
         match = re.fullmatch(r"(\w+) = (-?[0-9][0-9.]*(?:e[-+]?[0-9]+)?)", line)

@@ -309,7 +309,19 @@ module popsca_ctrl #(
     assign trial_bit   = step[5:1];
     assign trim_next   = (trial_keep ? trim_reg : trim_reg & ~trial_bit) | (trial_bit >> 1);
 
-    always_ff @(posedge clk or negedge reset_n_int)
+    // These registers change only on the first clock after release and at
+    // the end of each conversion of the search (SHOT_END needs CAL_BUSY), so
+    // their clock passes the gate in those cycles alone: 25 edges in a search
+    // and none once it is over. Clocked in every cycle, their clock pins
+    // alone put the channel over its power budget.
+    logic search_enable;
+    logic search_clk;
+
+    assign search_enable = !loaded || shot_end;
+
+    popsca_clock_gate search_gate (.clk(clk), .enable(search_enable), .gclk(search_clk));
+
+    always_ff @(posedge search_clk or negedge reset_n_int)
         if (!reset_n_int) begin
             trim_reg   <= 5'd16;
             step       <= '0;
@@ -344,4 +356,29 @@ module popsca_ctrl #(
 
     assign trim = loaded ? trim_reg : trim_set;
 
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+// The kit's latch clock gate (sg13g2_lgcp_1) in synthesis, through the flow's
+// OPENROAD_CLKGATE (flow/config.mk sets the define that maps it), and its
+// function in simulation: ENABLE passes while CLK is low and is held while
+// CLK is high, so GCLK carries whole pulses only.
+module popsca_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gclk));
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched <= enable;
+
+    assign gclk = clk & enable_latched;
+`endif
 endmodule

@@ -31,7 +31,7 @@ def test_the_copy_drops_the_timing_and_ties_the_delayed_nets():
     assert "specify" not in text and "ifnone" not in text and "$setuphold" not in text
     assert "wire delayed_D = D, delayed_CLK = CLK;" in text
     assert f"ihp_dff #{cell_models.CLOCK_TO_OUTPUT_NS} (int_q," in text
-    assert "not (Y, A);" in text
+    assert "buf (Q, int_q);" in text
     assert text.index("primitive ihp_dff;") < text.index("module cell_dff")
 
 

@@ -17,14 +17,3 @@ module cell_dff (Q, CLK, D);
 	endspecify
 endmodule
 `endcelldefine
-
-`celldefine
-module cell_inv (Y, A);
-	output Y;
-	input A;
-	not (Y, A);
-	specify
-		(A => Y) = (0.0,0.0);
-	endspecify
-endmodule
-`endcelldefine

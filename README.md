@@ -113,7 +113,7 @@ The 4 fC conversion at typical, with trim 16:
 
     make conversion
 
-The controller through the kit's stock OpenROAD flow, timed at the slow and fast corners (about 4 minutes):
+The controller through the kit's stock OpenROAD flow into `build/flow`, timed at the slow and fast corners, with its power at the typical library from a gate-level run of the routed netlist over one conversion (about 4 minutes). `make test` builds it before `signoff run`, whose flow bench reports that build and fails if a source of it has changed since:
 
     make flow
 
@@ -122,7 +122,7 @@ The real-number model runs inside `signoff`, since each run first simulates the 
     signoff sim signoff/popsca.toml model --corner tt
     signoff sim signoff/popsca.toml channel_trim --corner slow_cold
 
-The tests (controller testbench, reset test, measurement and model tests, then `signoff run` on each configuration in `signoff/`):
+The tests (controller testbench, measurement and model tests, the controller's flow, then `signoff run` on each configuration in `signoff/`, which runs the reset test among its benches):
 
     make test
 
