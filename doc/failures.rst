@@ -296,18 +296,20 @@ runs are schematic. "Scratch" marks a deck run outside the project's benches.
     with PDO tied to SHO, and the logic bench's cases for it fail with the
     fixed restore.
 11. **Channel over 1.3 mW with its controller.** The trim search that sums
-    four conversions a trial added 27 flip-flops, and its 40 registers were
-    clocked in every cycle at 100 MHz, after start-up too, where a
+    four conversions a trial added 27 flip-flops, and its 40 registers
+    were clocked in every cycle at 100 MHz, after start-up too, where a
     flip-flop's clock pin draws about 5 uW whether its data moves or not.
     The power row reads the whole-channel run, whose co-simulated
     controller draws no current, so no row saw it. With the controller's
     power from a gate-level run of the routed netlist over the same
-    conversion (make flow on commit 2318023), the channel read 0.7827 mW
-    analog plus 0.6591 mW controller, 1.442 mW at tt (flip-flops 0.513 mW,
-    clock tree 0.140 mW). The search's registers now take their clock
-    through the kit's clock gate, enabled on the first clock after reset
-    and at the end of each conversion of the search, and the controller
-    reads 0.4072 mW (flip-flops 0.302 mW, clock tree 0.100 mW).
+    conversion (make flow and signoff sim of channel_mid_trim at tt on
+    commit 2318023), the channel read 0.7827 mW analog plus 0.6591 mW
+    controller, 1.442 mW at tt (flip-flops 0.513 mW, clock tree 0.140 mW).
+    The search's registers now take their clock through the kit's clock
+    gate, enabled on the first clock after reset and at the end of each
+    conversion of the search, and the controller reads 0.4072 mW
+    (flip-flops 0.302 mW, clock tree 0.100 mW), 1.19 mW for the channel in
+    the CI run of commit 08c4644.
 
 5 Benches
 ---------

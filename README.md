@@ -22,7 +22,7 @@ The drawn CSA core is shown below (166.7 um by 93.4 um, 15567 um2). Cf and Ctest
 
 ## 2 Results
 
-The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 8f1fa9e with an empty HOME), which ended SIGNOFF OPEN. The later commit writes the datasheet and these tables again from that run and from the noise-trigger runs on the same circuits (`make datasheet`), and changes no file that `make test` reads; the rows of the pending list are those that the run left open. The ENC sweep, the crossing corners, the calibration over noise seeds at the mismatch samples and crossings, and the conversion plot were made on earlier commits, which their documents name. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
+The figures of this section come from `signoff run signoff/popsca.toml` in the CI run of this release (`bash .ci/run` in a fresh clone of commit 08c4644 with an empty HOME), which ended SIGNOFF OPEN. The later commit writes the datasheet and these tables again from that run and from the noise-trigger runs on the same circuits (`make datasheet`), and changes no file that `make test` reads; the rows of the pending list are those that the run left open. The ENC sweep, the crossing corners, the calibration over noise seeds at the mismatch samples and crossings, and the conversion plot were made on earlier commits, which their documents name. "extracted" marks a figure of a bench in which the CSA core is its extracted netlist (capacitance only) and the other cells are schematic; "model" a figure of the real-number model with parameters from block runs on that view at the same corner; "RTL" and "flow" the controller alone. For a mismatch row the tt column gives the least and greatest of the eight samples. `signoff run signoff/csa.toml` in the same run passed DRC, LVS and the layout fault of the core, and ended SIGNOFF PASS.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the figures of that run with their views (these rows, further design figures, the calibration at each corner and mismatch sample, the linearity, the power with the controller, the dead time, the model's parameters, the controller's flow and the layout), and, from the runs that it names, the ENC against detector capacitance and the noise trigger rate against threshold.
 
@@ -47,15 +47,15 @@ The specification's rows:
 | startup | at most 50 us | 34.8 | 39.56 | 34.59 | extracted | met |
 | inl | at most 1.5 LSB | 0.3777 | 0.703 | 0.397 | model | met |
 | inl_stretch | at most 0.75 LSB | 0.3777 | 0.703 | 0.397 | model | stretch, met |
-| power | at most 1.3 mW | 0.7826 |  |  | extracted | met |
+| power, channel with controller (power_with_controller) | at most 1.3 mW | 1.19 (analog 0.7826) |  |  | extracted and flow | met |
 | logic_failures | at most 0 | 0 |  |  | RTL and model | met |
 | logic_checks | at least 100 | 981 |  |  | RTL and model | met |
 | reset_unknown_outputs | at most 0 | 0 |  |  | RTL | met |
 | reset_outputs_checked | at least 1 | 24 |  |  | RTL | met |
-| flow_setup_slack_slow | at least 0 | 3.713 |  |  | flow | met |
-| flow_hold_slack_slow | at least 0 | 0.3857 |  |  | flow | met |
-| flow_setup_slack_fast | at least 0 | 5.27 |  |  | flow | met |
-| flow_hold_slack_fast | at least 0 | 0.1307 |  |  | flow | met |
+| flow_setup_slack_slow | at least 0 | 3.579 |  |  | flow | met |
+| flow_hold_slack_slow | at least 0 | 0.3774 |  |  | flow | met |
+| flow_setup_slack_fast | at least 0 | 5.047 |  |  | flow | met |
+| flow_hold_slack_fast | at least 0 | 0.1284 |  |  | flow | met |
 | flow_route_violations | at most 0 | 0 |  |  | flow | met |
 | flow_derate | at least 5 | 5 |  |  | flow | met |
 | flow_period | at most 10 | 10 |  |  | flow | met |
@@ -67,6 +67,7 @@ The project's own rows:
 | model_agreement_low | at most 2 LSB | 1 |  |  | extracted and model | met |
 | model_agreement_high | at most 2 LSB | 1 |  |  | extracted and model | met |
 | cal_error_seeds | at most 3 % | 1.465 | 1.611 | 1.318 | model | met |
+| power_with_controller | at most 1.3 mW | 1.19 |  |  | extracted and flow | met |
 | inject_charge | 3.92 to 4.08 fC | 4.005 | 4.011 | 4.01 | extracted | met |
 | csa_boost_phase_margin | at least 55 deg | 66.28 | 72.42 | 66.71 | extracted | met |
 | tauf | at most 7 us | 1.663 | 1.468 | 2.284 | extracted | met |
@@ -91,9 +92,11 @@ Four rows are not met and stand in `signoff/pending` with their best figures and
 
 The model agrees with the transistors to within 1 LSB at 4 fC at tt and slow_cold and to 2 LSB, the row's limit, at fast_hot (model_agreement), and to 1 LSB at 0.5 and 7.5 fC at tt (32 against 33 and 220 against 221). The trim search sums four conversions of the test charge in each trial and ends on the trial whose sum came nearest four times 128. Over 200 noise seeds, each a whole start-up, the worst error of the calibrated 4 fC code is 1.46, 1.61 and 1.32 % at tt, slow_cold and fast_hot with no seed beyond 3 % (cal_error_seeds, model), and 1.12 to 2.25 % over the eight mismatch samples and 1.51 to 2.29 % at three crossings of supply and temperature (`make cal-seeds` on commit e94cba6, model), against 0.2 to 4.0 % before trim. The trims chosen over the seeds are 15 to 16, 18 to 19 and 13 to 14 at tt, slow_cold and fast_hot. The planted faults (the shaper's Rs at half its value, two extra Cx units in the inject cell, the trim search keeping the wrong bit, and an open Cf unit in the layout) were each caught by the row they name.
 
+The channel with its controller draws 1.19 mW at tt against the specification's 1.3 mW (power_with_controller, extracted and flow): 0.7826 mW of analog supplies and kit buffers from the whole-channel run, the figure of the power row, and 0.4072 mW for the routed controller at the typical library, with the switching activity of a gate-level run of its netlist over the same conversion. The trim search's registers take their clock through the kit's clock gate, which passes it only on the first clock after reset and at the end of each conversion of the search; clocked in every cycle they had put the channel at 1.442 mW (`doc/failures.rst`, 4.11).
+
 The channel has three supplies, and the supply_rejection bench steps one at a time against a held 4 fC: a 1 mV fall on VDD moves the hold or SHO's baseline by at most 0.19 LSB and a 10 mV fall on DVDD by at most 0.004 LSB, while a 1 mV step on AVDD_IN reads as about 5.5 fC, so the datasheet gives the noise that AVDD_IN may carry in the shaper's band (section 3 of the datasheet). The controller now re-arms only once COMP has stayed low for 20 cycles after a conversion, and no COMP is high at re-arm after 2, 3 or 4 fC alone (rearm_ghost). The Mf replica sink holds 23.8 to 25.2 nA against its 24 nA over the corners, and a bench of Mf alone (mf_noise) shows its drain noise at 1.8 to 3 times 2q(I_F + I_R) on the kit's PMOS model. The ENC by noise source, from A/B runs of the enc bench at the three corners, is recorded in `doc/noise_budget.rst` on commit 6ecd21c with the sink at 16 nA; the input device's channel and Mf are the two large terms (152 and 158 e at tt). The ENC row is met at every corner (260.2, 247.6 and 271.7 e), and the stretch row of 180 e is missed, with the analysis that puts the reachable total near 200 e on this topology. A clone under a folder with capital letters runs the whole channel, since the d_cosim image is reached through a lowercase link in each run folder (cosim_capital_path).
 
-The CI run on an 8-core machine took 2194 s, over the specification's aim of 30 minutes. Its whole-channel runs on transistors took 12 to 13.5 minutes each when run side by side (776 s of transient at tt for 37,500 accepted timepoints), against 8 to 10 minutes in the CI runs before this release on about the same number of timepoints, and the three runs of the cal_seeds bench 6.5 to 7 minutes. The CI run of commit 84359ea, with the same circuits, RTL and figures, took 2023 s with 10 to 12 minutes a whole-channel run, and that of commit 282dbc8, whose model still updated SHO every 5 ns on the CSA tails, 2228 s. `signoff run` starts the whole-channel runs in the order of the rows: the nine of the code at mid trim and its mismatch samples first, the three of the code at the calibrated trim next, and the range's ends, two runs side by side within their bench, first among the project's own rows. The clock of the whole-channel bench is a 0.2 ns tanh edge on a cosine into one kit inverter, a source that sets no breakpoint, with the step held at 1 ns: with a PULSE source every corner of the clock was a breakpoint after which ngspice cut the step, and a clocked cycle cost 32 timepoints instead of about 10. The bridge then sees each CLK edge 0.43 to 0.48 ns after its crossing, a fixed phase that the model's clock follows. At tt the bench took 37,304 accepted timepoints against 86,388 with the PULSE clock, for the same code and power (`doc/failures.rst`, 4.9; the CI run of commit 451c765 took 1618 s with the clock alone).
+The CI run on an 8-core machine took 1816 s, 16 s over the specification's aim of 30 minutes. `make flow` routed the controller in 208 s before `signoff run`, whose row check took 1449 s. Its nine whole-channel runs of the code at mid trim took 411 to 428 s of transient each for about 37,500 accepted timepoints, against 776 s at tt for the same count in the CI run of commit 8f1fa9e, which took 2194 s in all on the same circuits. `signoff run` starts the whole-channel runs in the order of the rows: the nine of the code at mid trim and its mismatch samples first, the three of the code at the calibrated trim next, and the range's ends, two runs side by side within their bench, first among the project's own rows. The clock of the whole-channel bench is a 0.2 ns tanh edge on a cosine into one kit inverter, a source that sets no breakpoint, with the step held at 1 ns: with a PULSE source every corner of the clock was a breakpoint after which ngspice cut the step, and a clocked cycle cost 32 timepoints instead of about 10. The bridge then sees each CLK edge 0.43 to 0.48 ns after its crossing, a fixed phase that the model's clock follows. At tt the bench took 37,304 accepted timepoints against 86,388 with the PULSE clock, for the same code and power (`doc/failures.rst`, 4.9; the CI run of commit 451c765 took 1618 s with the clock alone).
 
 The crossing corners (slow and hot at low supply, fast and cold at high supply, fast and hot at low supply, and the passives skewed against the transistors) are recorded in `doc/crossings.rst`, on commit 3d2379b, before the gate coupling and the shaper changes, and were not run again: all 50 runs met their rows, and the injected charge read 3.98 to 4.04 fC there.
 
